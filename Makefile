@@ -1,0 +1,24 @@
+.DELETE_ON_ERROR:
+
+.PHONY: all control test modulator clean
+
+FRACTION ?= 0.25
+
+all: control
+
+control: build/pledith_control.spice
+
+# abc can stall on a temporary folder it cannot use
+build/pledith_control.spice: synth/pledith_control.tcl rtl/pledith_control.sv rtl/pledith_dither.sv
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/pledith_control.log -c synth/pledith_control.tcl
+
+test: control
+	tclsh tests/all.tcl
+
+# the main job: the whole modulator at the typical corner on a DC input
+modulator: control
+	signoff sim signoff/pledith.toml modulator --corner tt_1v20_27c --at fraction=$(FRACTION)
+
+clean:
+	rm -rf build

@@ -1,0 +1,214 @@
+#!/usr/bin/env tclsh
+# Per-clock integrator fit: F[n+1] - F[n] = (alpha - 1)*(F[n] - VDD/2) + g*(VIN - VDD*BIT[n]) + g*offset
+# alpha and g are shared by every input of one run, the offset is fitted for each input.
+
+namespace eval integrator_fit {
+    variable settle_clocks 6
+    variable state_range 0.3
+}
+
+# samples as the bench writes them with wrdata: a header of vector names, then one row a clock, for each input
+proc integrator_fit::read_samples {path clocks} {
+    if {![file readable $path]} {
+        error "no sample file $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set blocks {}
+    set columns {}
+    set number {^[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?$}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} {
+            continue
+        }
+        if {[regexp {^[a-z_]+$} [lindex $words 0]]} {
+            set columns {}
+            foreach name {clock fraction vdd state bit} {
+                set place [lsearch -exact $words $name]
+                if {$place < 0} {
+                    error "$path: the header has no column $name"
+                }
+                dict set columns $name $place
+            }
+            set width [llength $words]
+            lappend blocks [dict create fraction {} vdd {} states {} bits {}]
+            continue
+        }
+        if {![llength $columns]} {
+            error "$path: a sample before any header"
+        }
+        if {[llength $words] != $width} {
+            error "$path: a row of [llength $words] fields where the header has $width"
+        }
+        foreach word $words {
+            if {![regexp $number $word]} {
+                error "$path: $word is not a number"
+            }
+        }
+        set block [lindex $blocks end]
+        set clock [lindex $words [dict get $columns clock]]
+        if {$clock != [llength [dict get $block states]]} {
+            error "$path: clock $clock is out of order"
+        }
+        foreach name {fraction vdd} {
+            set value [lindex $words [dict get $columns $name]]
+            if {[dict get $block $name] eq ""} {
+                dict set block $name $value
+            } elseif {[dict get $block $name] != $value} {
+                error "$path: $name changes inside one input"
+            }
+        }
+        dict lappend block states [lindex $words [dict get $columns state]]
+        dict lappend block bits [expr {[lindex $words [dict get $columns bit]] > 0.5 ? 1 : 0}]
+        lset blocks end $block
+    }
+    if {![llength $blocks]} {
+        error "$path: no samples"
+    }
+    foreach block $blocks {
+        if {[llength [dict get $block states]] != $clocks} {
+            error "$path: input [dict get $block fraction] has [llength [dict get $block states]] clocks, not $clocks"
+        }
+    }
+    return $blocks
+}
+
+# least squares by the normal equations, with partial pivoting
+proc integrator_fit::solve {rows targets} {
+    set size [llength [lindex $rows 0]]
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows target $targets {
+                set right [expr {$j == $size ? $target : [lindex $row $j]}]
+                set sum [expr {$sum + [lindex $row $i] * $right}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+
+    set scale 0.0
+    for {set i 0} {$i < $size} {incr i} {
+        set scale [expr {max($scale, abs([lindex $matrix $i $i]))}]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-9 * $scale} {
+            error "the fit is singular: the inputs do not separate alpha, g and the offsets"
+        }
+        set swap [lindex $matrix $column]
+        lset matrix $column [lindex $matrix $pivot]
+        lset matrix $pivot $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $i $column] / [lindex $matrix $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $column $j]}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [expr {[lindex $matrix $i $size] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+proc integrator_fit::fit {blocks} {
+    variable settle_clocks
+    variable state_range
+
+    set count [llength $blocks]
+    set rows {}
+    set targets {}
+    set used {}
+    set position -1
+    foreach block $blocks {
+        incr position
+        set vdd [dict get $block vdd]
+        set input [expr {[dict get $block fraction] * $vdd}]
+        set states [dict get $block states]
+        set bits [dict get $block bits]
+        set taken 0
+        for {set n $settle_clocks} {$n < [llength $states] - 1} {incr n} {
+            set state [expr {[lindex $states $n] - $vdd / 2.0}]
+            set next [expr {[lindex $states $n+1] - $vdd / 2.0}]
+            if {abs($state) > $state_range || abs($next) > $state_range} {
+                continue
+            }
+            set row [list $state [expr {$input - $vdd * [lindex $bits $n]}]]
+            for {set other 0} {$other < $count} {incr other} {
+                lappend row [expr {$other == $position ? 1.0 : 0.0}]
+            }
+            lappend rows $row
+            lappend targets [expr {$next - $state}]
+            incr taken
+        }
+        if {$taken < 4} {
+            error "input [dict get $block fraction] has only $taken usable clocks"
+        }
+        lappend used $taken
+    }
+
+    set solution [solve $rows $targets]
+    set leak [lindex $solution 0]
+    set gain [lindex $solution 1]
+    if {$gain <= 0} {
+        error "the fitted gain coefficient is $gain, so the loop does not integrate the input"
+    }
+
+    set squares 0.0
+    foreach row $rows target $targets {
+        set estimate 0.0
+        foreach value $row weight $solution {
+            set estimate [expr {$estimate + $value * $weight}]
+        }
+        set squares [expr {$squares + ($target - $estimate) ** 2}]
+    }
+
+    set offsets {}
+    foreach constant [lrange $solution 2 end] {
+        lappend offsets [expr {$constant / $gain}]
+    }
+    return [dict create alpha [expr {1.0 + $leak}] gain $gain offsets $offsets \
+        residual [expr {sqrt($squares / [llength $rows])}] clocks $used]
+}
+
+proc integrator_fit::report {blocks result} {
+    foreach block $blocks offset [dict get $result offsets] {
+        puts [format "offset_mv = %.4f" [expr {$offset * 1e3}]]
+    }
+    foreach block $blocks offset [dict get $result offsets] {
+        puts [format "offset_at_%d_percent_mv = %.4f" [expr {round([dict get $block fraction] * 100)}] [expr {$offset * 1e3}]]
+    }
+    puts [format "alpha = %.6f" [dict get $result alpha]]
+    puts [format "gain_coefficient = %.5f" [dict get $result gain]]
+    puts [format "fit_residual_uv = %.3f" [expr {[dict get $result residual] * 1e6}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]]} {
+        puts "Error: usage: integrator_fit.tcl CLOCKS SAMPLES"
+        exit 2
+    }
+    if {[catch {
+        set blocks [integrator_fit::read_samples [lindex $argv 1] [lindex $argv 0]]
+        integrator_fit::report $blocks [integrator_fit::fit $blocks]
+    } message]} {
+        puts "Error: integrator fit: $message"
+        exit 1
+    }
+}

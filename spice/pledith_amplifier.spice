@@ -1,0 +1,53 @@
+.subckt pledith_amplifier IN OUT VDD VSS
+
+* input pair
+* xm1p about twice xm1n puts the trip point near mid-rail; both short for a small load on X
+xm1n pmirror IN VSS VSS sg13_lv_nmos w=0.48u l=0.5u ng=1 as=0.1632p ad=0.1632p ps=1.64u pd=1.64u
+xm1p nmirror IN VDD VDD sg13_lv_pmos w=0.95u l=0.5u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
+
+* pmos mirror, self-biased cascode
+* The wide, short cascode holds the bottom device near 0.1 V, enough to saturate it in weak
+* inversion while it leaves room for xm1n at ff. The output is 0.35 of the diode, which keeps
+* this slower mirror's pole above four times the loop crossover at ss.
+xmpd pdiode pmirror VDD VDD sg13_lv_pmos w=0.76u l=0.35u ng=1 as=0.2584p ad=0.2584p ps=2.2u pd=2.2u
+xmpc pmirror pmirror pdiode VDD sg13_lv_pmos w=1.52u l=0.25u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+xmpm pout pmirror VDD VDD sg13_lv_pmos w=0.27u l=0.35u ng=1 as=0.0918p ad=0.0918p ps=1.22u pd=1.22u
+* longer than xmpc for output resistance
+xmpo first pmirror pout VDD sg13_lv_pmos w=0.74u l=0.35u ng=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+
+* nmos mirror, self-biased cascode, output 0.7 of the diode
+xmnd ndiode nmirror VSS VSS sg13_lv_nmos w=0.53u l=0.35u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u
+xmnc nmirror nmirror ndiode VSS sg13_lv_nmos w=1.52u l=0.25u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
+xmnm nout nmirror VSS VSS sg13_lv_nmos w=0.37u l=0.35u ng=1 as=0.1258p ad=0.1258p ps=1.42u pd=1.42u
+xmno first nmirror nout VSS sg13_lv_nmos w=1.49u l=0.35u ng=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u
+
+* output inverter
+* Each side is a self-cascode (a top device three times wider on the same gate). At ff it keeps the
+* gain of this stage above 35 at the ends of the output range, where a plain inverter gives 17.
+* The widths set the current that puts the second pole above twice the crossover.
+xm2n outn first VSS VSS sg13_lv_nmos w=1.22u l=0.35u ng=1 as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
+xm2nt OUT first outn VSS sg13_lv_nmos w=3.66u l=0.2u ng=2 as=1.244p ad=0.6954p ps=8.68u pd=4.42u
+xm2p outp first VDD VDD sg13_lv_pmos w=4u l=0.35u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xm2pt OUT first outp VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+
+* miller compensation
+* The 20 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero sits
+* in the left half-plane and adds phase near the crossover.
+xrz first comp VSS rppd w=0.5u l=40u b=0
+xcc OUT comp cap_cmim w=4.6u l=4.6u
+
+* wire loads
+* four gates
+cw_pmirror pmirror VSS 1.1f
+* four gates
+cw_nmirror nmirror VSS 1.1f
+* four gates and the resistor
+cw_first first VSS 1.1f
+cw_pdiode pdiode VSS 0.5f
+cw_pout pout VSS 0.5f
+cw_ndiode ndiode VSS 0.5f
+cw_nout nout VSS 0.5f
+cw_comp comp VSS 0.5f
+cw_outn outn VSS 0.5f
+cw_outp outp VSS 0.5f
+.ends pledith_amplifier

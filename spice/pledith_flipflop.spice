@@ -1,0 +1,70 @@
+.subckt pledith_flipflop D P1 P2 BIT FB_HIGH_B FB_LOW VDD VSS
+
+* clock complements
+xm1 p1_b P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, four gates
+xm2 p1_b P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice n for equal edges
+xm3 p2_b P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, two gates
+xm4 p2_b P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice n for equal edges
+
+* Both latches are clocked inverters rather than transmission gates. While P1
+* and its local complement overlap, each can only pull one way, so D never
+* races through to BIT.
+
+* master, open while P1 is high
+xm5 master_pu D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
+xm6 master_b p1_b master_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
+xm7 master_b P1 master_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm8 master_pd D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm9 master master_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm10 master master_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+xm11 master_kpu master VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm12 master_b P1 master_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm13 master_b p1_b master_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm14 master_kpd master VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+
+* slave, open while P1 is low
+xm15 slave_pu master_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
+xm16 slave P1 slave_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
+xm17 slave p1_b slave_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm18 slave_pd master_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm19 slave_b slave VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm20 slave_b slave VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
+xm21 slave_kpu slave_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm22 slave p1_b slave_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm23 slave P1 slave_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm24 slave_kpd slave_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+
+* output
+xm25 BIT slave_b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ logic input, wire and four gates
+xm26 BIT slave_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ logic input, wire and four gates
+
+* high switch driver, low for BIT and P2
+xm27 FB_HIGH_B BIT high_pd VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
+xm28 high_pd P2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
+xm29 FB_HIGH_B BIT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
+xm30 FB_HIGH_B P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
+
+* low switch driver, high for not BIT and P2
+xm31 low_pu BIT VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stack, switch gate up in 100 ps
+xm32 FB_LOW p2_b low_pu VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stack, switch gate up in 100 ps
+xm33 FB_LOW BIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns the switch off
+xm34 FB_LOW p2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns the switch off
+
+* wire loads
+cw_p1_b p1_b VSS 1.1f  $ four gates
+cw_p2_b p2_b VSS 0.7f  $ two gates
+cw_master_pu master_pu VSS 0.5f  $ stack
+cw_master_pd master_pd VSS 0.5f  $ stack
+cw_master_b master_b VSS 1.1f  $ four gates
+cw_master master VSS 0.7f  $ two gates
+cw_master_kpu master_kpu VSS 0.5f  $ stack
+cw_master_kpd master_kpd VSS 0.5f  $ stack
+cw_slave_pu slave_pu VSS 0.5f  $ stack
+cw_slave_pd slave_pd VSS 0.5f  $ stack
+cw_slave slave VSS 0.7f  $ two gates
+cw_slave_b slave_b VSS 1.1f  $ four gates
+cw_slave_kpu slave_kpu VSS 0.5f  $ stack
+cw_slave_kpd slave_kpd VSS 0.5f  $ stack
+cw_high_pd high_pd VSS 0.5f  $ stack
+cw_low_pu low_pu VSS 0.5f  $ stack
+.ends

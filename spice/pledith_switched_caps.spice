@@ -1,0 +1,80 @@
+.subckt pledith_switched_caps VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS
+
+* capacitors, one unit for Cs and five for Ci, top plates on X
+xcs X plate cap_cmim w=3.65u l=3.65u
+xci1 X F cap_cmim w=3.65u l=3.65u
+xci2 X F cap_cmim w=3.65u l=3.65u
+xci3 X F cap_cmim w=3.65u l=3.65u
+xci4 X F cap_cmim w=3.65u l=3.65u
+xci5 X F cap_cmim w=3.65u l=3.65u
+
+* sampling switch
+* settles the plate to 0.1 mV within phase 1 at ss with VSAMPLE at mid-rail, where both
+* devices are near threshold; it opens after X is isolated, so its charge stays on the plate
+xmsample_n plate P1D VSAMPLE VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsample_p plate P1DB VSAMPLE VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* feedback switches, rail to the plate in well under 1 ns
+xmhigh plate FB_HIGH_B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlow plate FB_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* auto-zero switch, bootstrapped
+* The capacitor charges to VDD while the switch is off and then sits between OUT and the gate,
+* so the gate rides about 0.8 VDD above OUT. No device sees more than VDD between its drain, gate
+* and source; only the main gate and the n-well tied to the boost node rise above VDD.
+* The base is reset in the other phase (P2), never while the switch may still conduct.
+* 30 fF keeps the boost at 0.78 VDD at ss against the gate and well parasitics
+xcb_autozero autozero_boost autozero_base cap_cmim w=5.5u l=5.5u
+* minimum devices, none carries more than the gate charge
+xmautozero_charge autozero_boost autozero_gate VDD autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmautozero_reset autozero_base P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the keeper holds the lift device off while the switch is off; its clocked half lets go as
+* the switch turns on, so the release device does not fight it
+xmautozero_lift autozero_gate autozero_hold autozero_boost autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmautozero_hold autozero_hold autozero_gate autozero_keep autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmautozero_hold_clock autozero_keep P1 autozero_boost autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmautozero_release autozero_hold P1 autozero_base VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmautozero_follow autozero_base autozero_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the guard device, gate at VDD, keeps the gate pull-down within VDD while the gate is boosted
+xmautozero_guard autozero_gate VDD autozero_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmautozero_off autozero_mid P1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* main switch, about 5 kohm at mid-rail at ss; its charge sets the dummy
+xmautozero X autozero_gate OUT VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* A dummy of half the width leaves about 0.3 fC on X, because the boosted gate swings VDD + OUT with
+* an overdrive near VDD while the dummy swings VDD with less. This width leaves under 0.03 fC at tt.
+xmautozero_dummy X P1B X VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+
+* transfer switch, bootstrapped, the same circuit with the phases exchanged
+xcb_transfer transfer_boost transfer_base cap_cmim w=5.5u l=5.5u
+xmtransfer_charge transfer_boost transfer_gate VDD transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_reset transfer_base P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_lift transfer_gate transfer_hold transfer_boost transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_hold transfer_hold transfer_gate transfer_keep transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_hold_clock transfer_keep P2 transfer_boost transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_release transfer_hold P2 transfer_base VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtransfer_follow transfer_base transfer_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_guard transfer_gate VDD transfer_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer_off transfer_mid P2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* sized as for the auto-zero switch; it also cancels most of the dependence of the main charge
+* on F, which would otherwise act as a leak of the integrator
+xmtransfer_dummy F P2B F VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+
+* wire loads
+* four devices and two plates
+cw_plate plate VSS 0.9f
+* main switch, follower and two keeper gates
+cw_autozero_gate autozero_gate VSS 1.3f
+cw_autozero_base autozero_base VSS 0.7f
+cw_autozero_boost autozero_boost VSS 0.9f
+cw_autozero_hold autozero_hold VSS 0.5f
+cw_autozero_keep autozero_keep VSS 0.5f
+cw_autozero_mid autozero_mid VSS 0.5f
+* main switch, follower and two keeper gates
+cw_transfer_gate transfer_gate VSS 1.3f
+cw_transfer_base transfer_base VSS 0.7f
+cw_transfer_boost transfer_boost VSS 0.9f
+cw_transfer_hold transfer_hold VSS 0.5f
+cw_transfer_keep transfer_keep VSS 0.5f
+cw_transfer_mid transfer_mid VSS 0.5f
+.ends pledith_switched_caps
