@@ -6,12 +6,17 @@ FRACTION ?= 0.25
 
 all: control
 
-control: build/pledith_control.spice
+control: build/pledith_control.spice build/pledith_control.vvp
 
 # abc can stall on a temporary folder it cannot use
 build/pledith_control.spice: synth/pledith_control.tcl rtl/pledith_control.sv rtl/pledith_dither.sv
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/pledith_control.log -c synth/pledith_control.tcl
+
+# the same logic in Icarus, for the modulator bench's d_cosim
+build/pledith_control.vvp: benches/pledith_control_cosim.v rtl/pledith_control.sv rtl/pledith_dither.sv benches/sg13g2_lgcp_1_behaviour.v
+	mkdir -p build
+	iverilog -g2012 -s pledith_control_cosim -o $@ $^
 
 test: control
 	tclsh tests/all.tcl

@@ -55,6 +55,10 @@ rsample_high vdd sample 20k
 rsample_low sample 0 20k
 rf_high vdd f 2g
 rf_low f 0 2g
+* A bootstrap capacitor has no dc path while its switch is on, so an operating point cannot find
+* its charge, and at ff the keeper's leakage would even pull it to the off state. vboot holds it,
+* through 10 Mohm, at the voltage that part 1 measures late in the same phase; 10 Mohm is open
+* above 1 MHz, far below the loop crossover.
 vboot boot xswitches.autozero_base dc {autozero_boost}
 rboot boot xswitches.autozero_boost 10meg
 
@@ -69,6 +73,7 @@ xload f decision low low vdd 0 pledith_comparator
 rsample_high vdd sample 20k
 rsample_low sample 0 20k
 rx out x 1g
+* bootstrap held as in part 3
 vboot boot xswitches.transfer_base dc {transfer_boost}
 rboot boot xswitches.transfer_boost 10meg
 .endif
@@ -84,19 +89,13 @@ vdrive drive 0 dc 0 ac 1
 xreplica x replica vdd 0 pledith_amplifier
 .endif
 
-* bootstrap hold
-* A bootstrap capacitor has no dc path while its switch is on, so an operating point cannot find
-* its charge, and at ff the keeper's leakage would even pull it to the off state. vboot holds it,
-* through 10 Mohm, at the voltage that part 1 measures late in the same phase; 10 Mohm is open
-* above 1 MHz, far below the loop crossover.
-
 .control
 let half = vdd / 2
 set mid = "$&half"
 
 * bootstrap voltages, auto-zero 1 ns before P1 falls and transfer 1 ns before P2 falls
-save v(xintegrator.xswitches.autozero_boost) v(xintegrator.xswitches.autozero_base) v(xintegrator.xswitches.transfer_boost) v(xintegrator.xswitches.transfer_base) v(q1) v(q2)
-tran 0.1n 24n
+save v(xintegrator.xswitches.autozero_boost) v(xintegrator.xswitches.autozero_base) v(xintegrator.xswitches.transfer_boost) v(xintegrator.xswitches.transfer_base) v(q1) v(q1d) v(q2)
+tran 0.1n 26n
 let q1_fall = -1
 let q2_fall = -1
 meas tran q1_fall when v(q1)=$mid fall=1
@@ -120,6 +119,21 @@ if (autozero_boost_v < 0.5 * vdd) | (transfer_boost_v < 0.5 * vdd)
 end
 set autozero_boost = "$&autozero_boost_v"
 set transfer_boost = "$&transfer_boost_v"
+
+* phase timing: P1D falling to P2 rising, and P2 falling to P1 rising
+let q1d_fall = -1
+let q2_rise = -1
+let q1_rise = -1
+meas tran q1d_fall when v(q1d)=$mid fall=1
+meas tran q2_rise when v(q2)=$mid rise=1 from=$&q1d_fall
+meas tran q1_rise when v(q1)=$mid rise=1 from=$&q2_fall
+if (q1d_fall < 0) | (q2_rise < 0) | (q1_rise < 0)
+  echo "Error: a phase edge is missing"
+  quit 1
+end
+let sampling_to_transfer_ns = (q2_rise - q1d_fall) * 1e9
+let transfer_to_autozero_ns = (q1_rise - q2_fall) * 1e9
+print sampling_to_transfer_ns transfer_to_autozero_ns
 
 * dc gain over OUT = VDD/2 +- 0.25 V in 10 mV steps
 * Each half is swept outward from mid-rail, where the operating point converges at every corner.

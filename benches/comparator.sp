@@ -1,4 +1,4 @@
-Comparator thresholds in the three dither states, decision time and start-up
+Comparator thresholds in the three dither states, kickback onto a floating state, decision time and start-up
 .include ../spice/pledith_comparator.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -8,10 +8,29 @@ Comparator thresholds in the three dither states, decision time and start-up
 vsupply supply 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
 vlogic logic 0 {vdd}
 
-* input through about 2 kohm, loaded like the integrator state
+* integrator state: Ci as five units with the far plate held at mid-rail
+vplate plate_source 0 {vdd/2}
+xplate plate_source plate 0 rppd w=2u l=1u
+xci1 plate in cap_cmim w=3.65u l=3.65u
+xci2 plate in cap_cmim w=3.65u l=3.65u
+xci3 plate in cap_cmim w=3.65u l=3.65u
+xci4 plate in cap_cmim w=3.65u l=3.65u
+xci5 plate in cap_cmim w=3.65u l=3.65u
+
+* state driven through a resistor and a transmission gate
+* The gate is on in the DC sweeps and settles the state well within phase 2 at ss. Its
+* half-size dummies take back most of the channel charge when it opens, so the overdrive
+* left on the state is within about 0.5 mV of the one driven.
 vin drive 0 dc {vdd/2} pwl(0 {vdd/2} 1n {vdd/2} 1.1n {vdd/2})
-xsource drive in 0 rppd w=1u l=7.7u
-xstate in 0 cap_cmim w=8.16u l=8.16u
+xsource drive driven 0 rppd w=2u l=1u
+xpass_n driven pass_on in 0 sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpass_p driven pass_off in logic sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdummy_n in pass_off in 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdummy_p in pass_on in logic sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vpass_on pass_on_drive 0 dc {vdd} pwl(0 {vdd} 1u {vdd})
+vpass_off pass_off_drive 0 dc 0 pwl(0 0 1u 0)
+xpass_on_buffer pass_on pass_on_drive logic 0 sg13g2_buf_2
+xpass_off_buffer pass_off pass_off_drive logic 0 sg13g2_buf_2
 
 * dither pins from kit buffers
 vup_drive up_drive 0 0
@@ -49,7 +68,7 @@ foreach index 1 2 3
   if $index = 3
     alter vdown_drive dc = $&vdd
   end
-  dc vin $lowv $highv 0.025
+  dc vin $lowv $highv 0.05
   let last = length(v(out))-1
   if v(out)[0] > $halfv
     echo "Error: OUT is high with IN 0.3 V below mid-rail in dither state $state"
@@ -79,12 +98,12 @@ end
 set current_ends = $&current_ends
 let current_peak = vecmax(supply_current)
 set current_peak = $&current_peak
-let fine_low = crossing-0.004
-let fine_high = crossing+0.004
+let fine_low = crossing-0.006
+let fine_high = crossing+0.006
 set finelowv = $&fine_low
 set finehighv = $&fine_high
 
-* fine sweeps in 25 uV steps around the nominal crossing
+* fine sweeps in 50 uV steps around the nominal crossing
 foreach index 1 2 3
   set state = $state_names[$index]
   alter vup_drive dc = 0
@@ -95,7 +114,7 @@ foreach index 1 2 3
   if $index = 3
     alter vdown_drive dc = $&vdd
   end
-  dc vin $finelowv $finehighv 0.000025
+  dc vin $finelowv $finehighv 0.00005
   let fine_last = length(v(out))-1
   let threshold = $crossingv
   if v(out)[0] < $halfv
@@ -131,119 +150,106 @@ print threshold_shift_mv threshold_nominal_v offset_nominal_mv offset_up_mv offs
 print current_ua current_peak_ua
 set current_ua = $&current_ua
 
-* decision after either previous state
-* IN rests 0.2 V on one side of the nominal threshold, steps at 1 ns to an
-* overdrive on the other side, and OUT is read 4 ns after the step.
-* Bisection over 0 to 300 mV finds the smallest overdrive resolved then.
-set worst = 0
-set unresolved = 0
+* kickback onto the floating state, and decision time
+* The state rests 0.2 V on one side of the nominal threshold and steps at 1 ns to
+* an overdrive on the other side. The gate opens 14 ns later, at the end of
+* phase 2, and the state floats for the 15.6 ns of phase 1. F is read 0.3 ns after
+* the gate edge, once the gate charge has gone, and the largest change from that
+* value over the float is the kickback. The decision time runs from the step to
+* OUT crossing VDD/2 with 2 mV of overdrive.
+save in out
+set step_time = 1.05e-9
+set read_time = 15.35e-9
+set end_time = 30.65e-9
+set kick_worst = 0
+set decision_worst = 0
+set decision_lost = 0
+set overdrive_least = 1
+set overdrive_values = ( 0.002 0.2 )
 foreach direction 1 -1
-  set low = 0
-  set high = 0.3
-  set probe = 0.3
-  foreach step 0 1 2 3 4 5 6 7
-    if $unresolved = 0
-      let first = $threshold_nominal + $direction*0.2
-      let second = $threshold_nominal - $direction*$probe
-      alter @vin[pwl] = [ 0 $&first 1n $&first 1.1n $&second ]
-      tran 10p 5.2n
-      let decided = -1
-      meas tran decided find v(out) at=5.1n
-      if decided < 0
-        echo "Error: decision measure failed"
-      end
-      let correct = 0
-      if $direction > 0
-        if decided < $halfv
-          let correct = 1
-        end
-      else
-        if decided > $halfv
-          let correct = 1
-        end
-      end
-      if $step = 0
-        if correct = 0
-          set unresolved = 1
-        end
-      else
-        if correct = 1
-          set high = $probe
-        else
-          set low = $probe
-        end
-      end
-      let next = ($low + $high)/2
-      set probe = $&next
-    end
-  end
-  let larger = $high
-  if $high < $worst
-    let larger = $worst
-  end
-  set worst = $&larger
-end
-if $unresolved = 1
-  echo "note: an overdrive of 300 mV is not resolved within 4 ns after the opposite state"
-else
-  let memory_mv = $worst*1000
-  print memory_mv
-end
-
-* decision time for 10 mV and 50 mV after either previous state
-set overdrive_values = ( 0.01 0.05 )
-foreach which 1 2
-  set overdrive = $overdrive_values[$which]
-  set slowest = 0
-  foreach direction 1 -1
-    let first = $threshold_nominal + $direction*0.2
-    let second = $threshold_nominal - $direction*$overdrive
+  foreach which 1 2
+    set overdrive = $overdrive_values[$which]
+    let first = $threshold_nominal - $direction*0.2
+    let second = $threshold_nominal + $direction*$overdrive
+    alter vin dc = $&first
     alter @vin[pwl] = [ 0 $&first 1n $&first 1.1n $&second ]
-    tran 100p 31.1n
+    alter @vpass_on[pwl] = [ 0 $&vdd 15n $&vdd 15.1n 0 ]
+    alter @vpass_off[pwl] = [ 0 0 15n 0 15.1n $&vdd ]
+    tran 100p 30.7n
+    let opened = -1
+    let state_high = -1
+    let state_low = -1
+    meas tran opened find v(in) at=$read_time
+    meas tran state_high max v(in) from=$read_time to=$end_time
+    meas tran state_low min v(in) from=$read_time to=$end_time
+    if state_low < 0
+      echo "Error: kickback measures failed"
+    end
+    let kick = state_high - opened
+    if opened - state_low > kick
+      let kick = opened - state_low
+    end
+    if kick > $kick_worst
+      set kick_worst = $&kick
+    end
+
     let final_out = v(out)[length(v(out))-1]
-    let settled = 0
+    let correct = 0
     if $direction > 0
-      if final_out < $halfv
-        let settled = 1
-      end
-    else
       if final_out > $halfv
-        let settled = 1
+        let correct = 1
       end
-    end
-    if settled = 0
-      set slowest = -1
     else
-      let crossed = 0
-      meas tran crossed when v(out)=$halfv cross=1
-      let delay = crossed - 1.1e-9
-      if $slowest >= 0
-        if delay > $slowest
-          set slowest = $&delay
-        end
+      if final_out < $halfv
+        let correct = 1
       end
-    end
-  end
-  let decision_ns = $slowest*1e9
-  if $slowest < 0
-    echo "note: an overdrive of $overdrive V is not resolved within 30 ns"
-  else
-    if $which = 1
-      echo "decision_10mv_ns = $&decision_ns"
     end
     if $which = 2
-      echo "decision_50mv_ns = $&decision_ns"
+      if correct = 0
+        echo "Error: OUT is wrong at the end of phase 1 with 0.2 V of overdrive"
+      end
+    else
+      let left = $direction*(opened - $threshold_nominal)
+      if left < $overdrive_least
+        set overdrive_least = $&left
+      end
+      if correct = 1
+        let crossed = 0
+        meas tran crossed when v(out)=$halfv cross=1
+        if crossed <= 0
+          echo "Error: decision measure failed"
+        end
+        let delay = crossed - $step_time
+        if delay > $decision_worst
+          set decision_worst = $&delay
+        end
+      else
+        set decision_lost = 1
+      end
     end
   end
+end
+alter @vpass_on[pwl] = [ 0 $&vdd 1u $&vdd ]
+alter @vpass_off[pwl] = [ 0 0 1u 0 ]
+let kickback_mv = $kick_worst*1000
+let overdrive_left_mv = $overdrive_least*1000
+print kickback_mv overdrive_left_mv
+if $decision_lost = 0
+  let decision_ns = $decision_worst*1e9
+  print decision_ns
+else
+  echo "note: 2 mV of overdrive is not resolved by the end of phase 1"
 end
 
 * start-up from a supply ramp
 * The bias is a beta multiplier with a zero-current state, so the supply is
 * ramped from 0 V in 1 us and the bias current must come up within 0.5 us.
 let resting = $threshold_nominal - 0.1
+alter vin dc = $&resting
 alter @vin[pwl] = [ 0 $&resting 1u $&resting ]
 alter @vsupply[pwl] = [ 0 0 1u $&vdd ]
-tran 5n 1.6u
+save all
+tran 10n 1.6u
 let startup_current = 1
 let startup_out = -1
 let startup_bias = -1

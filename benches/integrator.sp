@@ -13,6 +13,12 @@ pledith integrator bench: residual offset at 10, 50 and 90 % of full scale
 .param period=31.25n
 .param clock_start=250n
 
+.param probe_run=0
+
+* The loop runs once for each input. A short run of its own then measures the switches'
+* on-resistance on a second capacitor network, so the loop runs carry no probe.
+.if (probe_run == 0)
+
 * supply ramp, so the flip-flop starts from a real power-up
 vdd vdd 0 pwl(0 0 200n {vdd})
 
@@ -39,11 +45,16 @@ xflipflop decision p1 p2 bit fb_high_b fb_low vdd 0 pledith_flipflop
 xbit_load bit_sense bit vdd 0 sg13g2_inv_1
 xclock_load logic_clock p2 vdd 0 sg13g2_buf_2
 cbit_load bit_sense 0 2f
-clogic_load logic_clock 0 20f
+clogic_load logic_clock 0 91f
 
-* switch on-resistance: a second capacitor network with its own phases, X and F fed through 10 kOhm
-xphases_probe clk q1 q1b q1d q1db q2 q2b vdd 0 pledith_phase_generator
-xswitches_probe probe_sample probe_x probe_out probe_f probe_high_b probe_low q1 q1b q1d q1db q2 q2b vdd 0 pledith_switched_caps
+.else
+
+* switch on-resistance at mid-rail: X and F fed through 10 kOhm, OUT held at VDD/2
+vdd vdd 0 pwl(0 0 20n {vdd})
+vclock clock_source 0 pulse(0 {vdd} {clock_start} 100p 100p {period/2-100p} {period})
+xclock clk clock_source vdd 0 sg13g2_buf_4
+xphases clk p1 p1b p1d p1db p2 p2b vdd 0 pledith_phase_generator
+xswitches probe_sample probe_x probe_out probe_f probe_high_b probe_low p1 p1b p1d p1db p2 p2b vdd 0 pledith_switched_caps
 vprobe_out probe_out 0 {vdd/2}
 vprobe_sample probe_sample 0 {vdd/2}
 xprobe_high probe_high_b vdd 0 sg13g2_tiehi
@@ -53,6 +64,8 @@ rprobe_x probe_x_source probe_x 10k
 vprobe_f probe_f_source 0 {vdd/2-10m}
 rprobe_f probe_f_source probe_f 10k
 
+.endif
+
 .csparam supply={vdd}
 .csparam period={period}
 .csparam clock_start={clock_start}
@@ -60,17 +73,16 @@ rprobe_f probe_f_source probe_f 10k
 .control
 set wr_singlescale
 set wr_vecnames
-let clocks = 36
+let clocks = 30
 let step = 0.125e-9
 let first = clock_start + 50e-12
 let stop = first + (clocks + 1) * period
-rusage totaltime
 
 foreach input 0.1 0.5 0.9
   alterparam fraction = $input
   reset
-  tran $&step $&stop 0 1n
-  linearize v(f) v(bit) v(probe_x) v(probe_f) v(probe_x_source) v(probe_f_source)
+  tran $&step $&stop 0 2n
+  linearize v(f) v(bit)
 
   * state at the end of each phase 2, and the decision taken on it at the next P1 falling
   let state_found = vector(clocks)
@@ -80,15 +92,6 @@ foreach input 0.1 0.5 0.9
     let state_found[k] = v(f)[floor((first + (k + 1) * period - 0.5e-9) / step)]
     let bit_found[k] = v(bit)[floor((first + (k + 1.75) * period) / step)] gt supply / 2
     let k = k + 1
-  end
-
-  * on-resistance at mid-rail, late in phase 1 (auto-zero) and in phase 2 (transfer)
-  let early = floor((first + 2.5 * period - 1e-9) / step)
-  let late = floor((first + 3 * period - 1e-9) / step)
-  let ron_autozero_ohm = (v(probe_x)[early] - supply / 2) / ((v(probe_x_source)[early] - v(probe_x)[early]) / 10e3)
-  let ron_transfer_ohm = (supply / 2 - v(probe_f)[late]) / ((v(probe_f)[late] - v(probe_f_source)[late]) / 10e3)
-  if $input = 0.1
-    print ron_autozero_ohm ron_transfer_ohm
   end
 
   set samples = $curplot
@@ -101,6 +104,17 @@ foreach input 0.1 0.5 0.9
   wrdata integrator.dat clock fraction vdd state bit
   set appendwrite
 end
-rusage totaltime
+
+* on-resistance late in phase 1 (auto-zero) and late in phase 2 (transfer)
+alterparam probe_run = 1
+reset
+let probe_stop = first + 4 * period
+tran $&step $&probe_stop 0 2n
+linearize v(probe_x) v(probe_f) v(probe_x_source) v(probe_f_source)
+let early = floor((first + 2.5 * period - 1e-9) / step)
+let late = floor((first + 3 * period - 1e-9) / step)
+let ron_autozero_ohm = (v(probe_x)[early] - supply / 2) / ((v(probe_x_source)[early] - v(probe_x)[early]) / 10e3)
+let ron_transfer_ohm = (supply / 2 - v(probe_f)[late]) / ((v(probe_f)[late] - v(probe_f_source)[late]) / 10e3)
+print ron_autozero_ohm ron_transfer_ohm
 .endc
 .end

@@ -6,13 +6,18 @@ pledith modulator bench: ones density, start-up and supply current of the whole 
 .include ../spice/pledith_comparator.spice
 .include ../spice/pledith_flipflop.spice
 .include ../spice/pledith_phase_generator.spice
-.include ../build/pledith_control.spice
 .include ../spice/pledith.spice
+.include pledith_control_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2
 .param fraction=0.25
 .param period=31.25n
+.param logic_run=0
+
+* The modulator run takes the control logic from d_cosim. The logic run that follows it puts the
+* synthesised netlist on transistors, with the same clock path, for the logic's share of the current.
+.if (logic_run == 0)
 
 * supply ramp from 0 V; the bench's own drivers have a supply of their own, so the current is pledith's alone
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -53,7 +58,53 @@ xcount_load_1 count_sense_1 count_1 drive 0 sg13g2_buf_1
 xcount_load_0 count_sense_0 count_0 drive 0 sg13g2_buf_1
 xcount_valid_load count_valid_sense count_valid drive 0 sg13g2_buf_1
 
-.save v(vdd) v(bit) v(xdut.f) v(xdut.p2) i(vdd)
+.else
+
+* the same clock path into the synthesised netlist, which alone sits on vlogic
+vdd vdd 0 pwl(0 0 100n {vdd})
+vlogic logic_vdd 0 pwl(0 0 100n {vdd})
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+xclock clk clock_source vdd 0 sg13g2_buf_4
+xphases clk p1 p1b p1d p1db p2 p2b vdd 0 pledith_phase_generator
+xlogic_clock logic_clock p2 vdd 0 sg13g2_buf_2
+vreset reset_source 0 pwl(0 0 150n 0 160n {vdd})
+xreset reset_n reset_source vdd 0 sg13g2_buf_1
+xtest test vdd 0 sg13g2_tielo
+xdither dither_enable vdd 0 sg13g2_tiehi
+xbit bit vdd 0 sg13g2_tielo
+xlogic logic_clock reset_n test dither_enable bit dither_up dither_down test_select
++ count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 count_valid logic_vdd 0 logic_on_transistors
+
+* the loads the logic drives in pledith
+cdither_up dither_up 0 3f
+cdither_down dither_down 0 3f
+ctest_select test_select 0 3f
+ccount_10 count_10 0 2f
+ccount_9 count_9 0 2f
+ccount_8 count_8 0 2f
+ccount_7 count_7 0 2f
+ccount_6 count_6 0 2f
+ccount_5 count_5 0 2f
+ccount_4 count_4 0 2f
+ccount_3 count_3 0 2f
+ccount_2 count_2 0 2f
+ccount_1 count_1 0 2f
+ccount_0 count_0 0 2f
+ccount_valid count_valid 0 2f
+
+.endif
+
+* the netlist's own pledith_control, in a scope of its own so it does not meet the d_cosim one
+.subckt logic_on_transistors clk reset_n test dither_enable bit dither_up dither_down test_select
++ count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 count_valid VDD VSS
+.include ../build/pledith_control.spice
+xcontrol clk reset_n test dither_enable bit dither_up dither_down test_select
++ count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 count_valid VDD VSS pledith_control
+.ends logic_on_transistors
+
+* Densities over 256 clocks and a mean current need no more than reltol=1e-3, which halves the
+* CPU time of this bench; the integrator bench keeps 1e-4 for the offset.
+.options reltol=1e-3
 
 .csparam supply={vdd}
 .csparam period={period}
@@ -65,18 +116,19 @@ let count_start = 64
 let counted = 256
 let step = 0.125e-9
 let stop = (count_start + counted) * period + 1e-9
+save v(vdd) v(bit) v(xdut.f) v(xdut.p2) i(vdd)
 tran $&step $&stop 0 2n
 rusage totaltime
 
-* supply current over the counted clocks
+* supply current over the counted clocks, control logic aside
 let from = count_start * period
 let to = (count_start + counted) * period
-meas tran supply_average avg i(vdd) from=$&from to=$&to
-let supply_current_ua = -supply_average * 1e6
+meas tran analog_average avg i(vdd) from=$&from to=$&to
+let supply_current_analog_ua = -analog_average * 1e6
 
 * BIT's settling ahead of P2 rising, over the first 16 transitions counted
 let half = supply / 2
-let bit_margin_ns = 1
+let bit_margin_ns = 1000
 let k = 1
 while k le 16
   meas tran bit_edge when v(bit)=$&half cross=$&k from=$&from
@@ -87,6 +139,8 @@ while k le 16
   end
   let k = k + 1
 end
+print supply_current_analog_ua bit_margin_ns
+set analog_ua = $&supply_current_analog_ua
 
 linearize v(vdd) v(bit) v(xdut.f)
 
@@ -113,7 +167,18 @@ while k lt count_start + counted
   let k = k + 1
 end
 let startup_clocks = last_out + 1 - first
+print ones density density_error startup_clocks
 
-print ones density density_error startup_clocks supply_current_ua bit_margin_ns
+* the control logic on transistors: 8 clocks after reset, then 16 measured
+alterparam logic_run = 1
+reset
+delete all
+save i(vlogic)
+tran $&step 0.76u 0 2n
+rusage totaltime
+meas tran logic_average avg i(vlogic) from=0.25u to=0.75u
+let supply_current_logic_ua = -logic_average * 1e6
+let supply_current_ua = $analog_ua + supply_current_logic_ua
+print supply_current_logic_ua supply_current_ua
 .endc
 .end

@@ -8,7 +8,7 @@ xm1p nmirror IN VDD VDD sg13_lv_pmos w=0.95u l=0.5u ng=1 as=0.323p ad=0.323p ps=
 * pmos mirror, self-biased cascode
 * The wide, short cascode holds the bottom device near 0.1 V, enough to saturate it in weak
 * inversion while it leaves room for xm1n at ff. The output is 0.35 of the diode, which keeps
-* this slower mirror's pole above four times the loop crossover at ss.
+* the pole of this slower mirror well above the loop crossover.
 xmpd pdiode pmirror VDD VDD sg13_lv_pmos w=0.76u l=0.35u ng=1 as=0.2584p ad=0.2584p ps=2.2u pd=2.2u
 xmpc pmirror pmirror pdiode VDD sg13_lv_pmos w=1.52u l=0.25u ng=1 as=0.5168p ad=0.5168p ps=3.72u pd=3.72u
 xmpm pout pmirror VDD VDD sg13_lv_pmos w=0.27u l=0.35u ng=1 as=0.0918p ad=0.0918p ps=1.22u pd=1.22u
@@ -22,8 +22,8 @@ xmnm nout nmirror VSS VSS sg13_lv_nmos w=0.37u l=0.35u ng=1 as=0.1258p ad=0.1258
 xmno first nmirror nout VSS sg13_lv_nmos w=1.49u l=0.35u ng=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u
 
 * output inverter
-* Each side is a self-cascode (a top device three times wider on the same gate). At ff it keeps the
-* gain of this stage above 35 at the ends of the output range, where a plain inverter gives 17.
+* Each side is a self-cascode (a top device three times wider on the same gate), which holds the
+* gain of this stage at the ends of the output range at ff, where a plain inverter nears triode.
 * The widths set the current that puts the second pole above twice the crossover.
 xm2n outn first VSS VSS sg13_lv_nmos w=1.22u l=0.35u ng=1 as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
 xm2nt OUT first outn VSS sg13_lv_nmos w=3.66u l=0.2u ng=2 as=1.244p ad=0.6954p ps=8.68u pd=4.42u

@@ -1,10 +1,8 @@
 .subckt pledith_flipflop D P1 P2 BIT FB_HIGH_B FB_LOW VDD VSS
 
-* clock complements
-xm1 p1_b P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, four gates
+* clock complement
+xm1 p1_b P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, six gates
 xm2 p1_b P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice n for equal edges
-xm3 p2_b P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, two gates
-xm4 p2_b P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ twice n for equal edges
 
 * Both latches are clocked inverters rather than transmission gates. While P1
 * and its local complement overlap, each can only pull one way, so D never
@@ -38,21 +36,40 @@ xm24 slave_kpd slave_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.
 xm25 BIT slave_b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ logic input, wire and four gates
 xm26 BIT slave_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ logic input, wire and four gates
 
-* high switch driver, low for BIT and P2
-xm27 FB_HIGH_B BIT high_pd VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
-xm28 high_pd P2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
-xm29 FB_HIGH_B BIT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
-xm30 FB_HIGH_B P2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
+* feedback enable
+* A nor latch is set by P2 and cleared by a late copy of P1, so the feedback switches hold the plate
+* from P2 rising until the auto-zero switch has closed in the next phase 1. Released together with
+* the transfer switch, their charge on the plate would reach F through Cs and depend on BIT.
+xm3 clear p1_b VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ clears after the auto-zero gate is up
+xm4 clear p1_b VDD VDD sg13_lv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ clears after the auto-zero gate is up
+xm35 enable clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm36 enable enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm37 enable_pu clear VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm38 enable enable_b enable_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm39 enable_b P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm40 enable_b enable VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
+xm41 enable_b_pu P2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm42 enable_b enable enable_b_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
 
-* low switch driver, high for not BIT and P2
+* high switch driver, low for BIT and enable
+xm27 FB_HIGH_B BIT high_pd VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
+xm28 high_pd enable VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps
+xm29 FB_HIGH_B BIT VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
+xm30 FB_HIGH_B enable VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ turns the switch off
+
+* low switch driver, high for not BIT and enable
 xm31 low_pu BIT VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stack, switch gate up in 100 ps
-xm32 FB_LOW p2_b low_pu VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stack, switch gate up in 100 ps
+xm32 FB_LOW enable_b low_pu VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ stack, switch gate up in 100 ps
 xm33 FB_LOW BIT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns the switch off
-xm34 FB_LOW p2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns the switch off
+xm34 FB_LOW enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ turns the switch off
 
 * wire loads
-cw_p1_b p1_b VSS 1.1f  $ four gates
-cw_p2_b p2_b VSS 0.7f  $ two gates
+cw_p1_b p1_b VSS 1.5f  $ six gates
+cw_clear clear VSS 0.7f  $ two gates
+cw_enable enable VSS 1.1f  $ four gates
+cw_enable_b enable_b VSS 1.1f  $ four gates
+cw_enable_pu enable_pu VSS 0.5f  $ stack
+cw_enable_b_pu enable_b_pu VSS 0.5f  $ stack
 cw_master_pu master_pu VSS 0.5f  $ stack
 cw_master_pd master_pd VSS 0.5f  $ stack
 cw_master_b master_b VSS 1.1f  $ four gates

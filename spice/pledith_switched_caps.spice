@@ -9,8 +9,8 @@ xci4 X F cap_cmim w=3.65u l=3.65u
 xci5 X F cap_cmim w=3.65u l=3.65u
 
 * sampling switch
-* settles the plate to 0.1 mV within phase 1 at ss with VSAMPLE at mid-rail, where both
-* devices are near threshold; it opens after X is isolated, so its charge stays on the plate
+* sized to settle the plate within phase 1 at ss with VSAMPLE at mid-rail, where both devices
+* are near threshold; it opens after X is isolated, so its charge stays on the plate
 xmsample_n plate P1D VSAMPLE VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsample_p plate P1DB VSAMPLE VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -21,9 +21,10 @@ xmlow plate FB_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * auto-zero switch, bootstrapped
 * The capacitor charges to VDD while the switch is off and then sits between OUT and the gate,
 * so the gate rides about 0.8 VDD above OUT. No device sees more than VDD between its drain, gate
-* and source; only the main gate and the n-well tied to the boost node rise above VDD.
+* and source. The boost node, its n-well and the gates it drives rise above VDD against the
+* substrate, which the channel and the well junction carry.
 * The base is reset in the other phase (P2), never while the switch may still conduct.
-* 30 fF keeps the boost at 0.78 VDD at ss against the gate and well parasitics
+* 47 fF, large against the gate and keeper parasitics, so the boost follows OUT closely
 xcb_autozero autozero_boost autozero_base cap_cmim w=5.5u l=5.5u
 * minimum devices, none carries more than the gate charge
 xmautozero_charge autozero_boost autozero_gate VDD autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -38,11 +39,12 @@ xmautozero_follow autozero_base autozero_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13
 * the guard device, gate at VDD, keeps the gate pull-down within VDD while the gate is boosted
 xmautozero_guard autozero_gate VDD autozero_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmautozero_off autozero_mid P1B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* main switch, about 5 kohm at mid-rail at ss; its charge sets the dummy
+* main switch, the smallest that keeps its pole well above the loop crossover at ss
 xmautozero X autozero_gate OUT VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-* A dummy of half the width leaves about 0.3 fC on X, because the boosted gate swings VDD + OUT with
-* an overdrive near VDD while the dummy swings VDD with less. This width leaves under 0.03 fC at tt.
-xmautozero_dummy X P1B X VSS sg13_lv_nmos w=0.72u l=0.13u ng=1 as=0.2448p ad=0.2448p ps=2.12u pd=2.12u
+* The dummy is 1.3 times the main width, not half, because the boosted gate swings VDD + OUT with
+* an overdrive near VDD while the dummy gate swings VDD with less. It is clocked by P1DB, so it
+* turns on only once the boosted gate is fully down and X floats.
+xmautozero_dummy X P1DB X VSS sg13_lv_nmos w=0.59u l=0.13u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u
 
 * transfer switch, bootstrapped, the same circuit with the phases exchanged
 xcb_transfer transfer_boost transfer_base cap_cmim w=5.5u l=5.5u
@@ -56,9 +58,9 @@ xmtransfer_follow transfer_base transfer_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13
 xmtransfer_guard transfer_gate VDD transfer_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_off transfer_mid P2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-* sized as for the auto-zero switch; it also cancels most of the dependence of the main charge
-* on F, which would otherwise act as a leak of the integrator
-xmtransfer_dummy F P2B F VSS sg13_lv_nmos w=0.68u l=0.13u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u
+* 1.27 times the main width for the same reason. It is clocked by P1D, so it turns on while F
+* floats after the transfer switch is off, and lets go only after the auto-zero switch has opened.
+xmtransfer_dummy F P1D F VSS sg13_lv_nmos w=0.57u l=0.13u ng=1 as=0.1938p ad=0.1938p ps=1.82u pd=1.82u
 
 * wire loads
 * four devices and two plates

@@ -1,5 +1,5 @@
 # Comparator bench: lost operating points
 
-The first version of the comparator bench checked OUT polarity with a two-point DC sweep that jumped 0.6 V at once. In 3 of 20 mismatch samples at ss_1v08_m20c the second point did not converge, ngspice fell back to a transient operating point, and the bench reported OUT low with IN 0.3 V above mid-rail although the circuit was correct. The polarity sweeps now step IN by 25 mV.
+The first version of the comparator bench checked OUT polarity with a two-point DC sweep that jumped 0.6 V at once. In 3 of 20 mismatch samples at ss_1v08_m20c the second point did not converge, ngspice fell back to a transient operating point, and the bench reported OUT low with IN 0.3 V above mid-rail although the circuit was correct. The polarity sweeps now step IN by 25 mV, and later by 50 mV, which has converged in every sample since.
 
 In 2 of 20 samples at tt_1v20_27c the operating point failed near the threshold and once during the supply ramp. The kit flip-flop that loads OUT had its clock tied low and its reset released, so its latches rested at mid-rail with no defined state. It is now held in reset by a tie cell, which leaves the load on OUT unchanged and gives the latches one operating point. Both samples passed after that change, and every sample has passed at all three corners since.

@@ -2,4 +2,4 @@
 
 The first cut used two delay inverters with 0.5 µm channels between the phase 2 NOR and the P2 buffers. P2 rose 0.39 ns after P1D fell at ff_1v32_85c (0.49 ns at tt_1v20_27c, 0.70 ns at ss_1v08_m20c), below the 0.5 ns that the flip-flop needs to settle BIT before the feedback switches close.
 
-The delay stages were lengthened to 0.9 µm. Long channels also spread less over the corners than short ones, so the gap now runs from 0.72 ns (ff_1v32_85c) to 1.29 ns (ss at 1.08 V and 85 C). At the same time the phase 1 NOR was made to wait for a copy of P2B rather than P2, which raised the margin from P2 falling to P1 rising at the fast corner from 0.14 ns to 0.24 ns.
+The delay stages were lengthened to 0.9 µm. Long channels also spread less over the corners than short ones. The amplifier bench prints the gap as sampling_to_transfer_ns, which runs from 0.68 ns at ff_1v32_85c to 1.18 ns at ss with 85 C. The gap from P2 falling to P1 rising has a note of its own.
