@@ -14,6 +14,7 @@ pledith integrator bench: residual offset at 10, 50 and 90 % of full scale
 .param clock_start=250n
 
 .param probe_run=0
+.param test_mode=0
 
 * The loop runs once for each input. A short run of its own then measures the switches'
 * on-resistance on a second capacitor network, so the loop runs carry no probe.
@@ -30,8 +31,13 @@ xclock clk clock_source vdd 0 sg13g2_buf_4
 vin input_source 0 {fraction*vdd}
 rin input_source vin 10k
 
-* test mode and dither off
+* dither off; test mode off for the three inputs, and on in a fourth run, where the divider
+* drives VSAMPLE through its own gate and VIN, left at 10 % of full scale, is cut off
+.if (test_mode == 1)
+xtest test_select vdd 0 sg13g2_tiehi
+.else
 xtest test_select vdd 0 sg13g2_tielo
+.endif
 xdither dither_off vdd 0 sg13g2_tielo
 
 * loop
@@ -65,6 +71,9 @@ vprobe_f probe_f_source 0 {vdd/2-10m}
 rprobe_f probe_f_source probe_f 10k
 
 .endif
+
+* KLU in place of the default Sparse solver: the same results here in a third of the time.
+.options klu
 
 .csparam supply={vdd}
 .csparam period={period}
@@ -104,6 +113,30 @@ foreach input 0.1 0.5 0.9
   wrdata integrator.dat clock fraction vdd state bit
   set appendwrite
 end
+
+* the test-mode path: the mid-rail divider in place of VIN
+alterparam test_mode = 1
+alterparam fraction = 0.1
+reset
+tran $&step $&stop 0 2n
+linearize v(f) v(bit)
+let state_found = vector(clocks)
+let bit_found = vector(clocks)
+let k = 0
+while k lt clocks
+  let state_found[k] = v(f)[floor((first + (k + 1) * period - 0.5e-9) / step)]
+  let bit_found[k] = v(bit)[floor((first + (k + 1.75) * period) / step)] gt supply / 2
+  let k = k + 1
+end
+set samples = $curplot
+setplot new
+let clock = vector(clocks)
+let fraction = 0.5 + 0 * clock
+let vdd = supply + 0 * clock
+let state = {$samples}.state_found
+let bit = {$samples}.bit_found
+unset appendwrite
+wrdata integrator_test.dat clock fraction vdd state bit
 
 * on-resistance late in phase 1 (auto-zero) and late in phase 2 (transfer)
 alterparam probe_run = 1

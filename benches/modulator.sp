@@ -102,9 +102,9 @@ xcontrol clk reset_n test dither_enable bit dither_up dither_down test_select
 + count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0 count_valid VDD VSS pledith_control
 .ends logic_on_transistors
 
-* Densities over 256 clocks and a mean current need no more than reltol=1e-3, which halves the
-* CPU time of this bench; the integrator bench keeps 1e-4 for the offset.
-.options reltol=1e-3
+* KLU in place of the default Sparse solver, as in the integrator bench. The amplifier bench
+* stays on Sparse, whose operating point KLU finds singular at the noise nodes of the switches.
+.options klu
 
 .csparam supply={vdd}
 .csparam period={period}

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Per-clock integrator fit: F[n+1] - F[n] = (alpha - 1)*(F[n] - VDD/2) + g*(VIN - VDD*BIT[n]) + g*offset
 # alpha and g are shared by every input of one run, the offset is fitted for each input.
+# An optional second file holds the test-mode input, whose offset is read with that alpha and g.
 
 namespace eval integrator_fit {
     variable settle_clocks 6
@@ -127,10 +128,30 @@ proc integrator_fit::solve {rows targets} {
     return $result
 }
 
-proc integrator_fit::fit {blocks} {
+# the clocks of one input that the fit uses, after the settling clocks and with the state and the
+# next state inside the range: for each, the state and the next state less VDD/2, and the drive
+# of the input less the fed-back reference
+proc integrator_fit::steps {block} {
     variable settle_clocks
     variable state_range
 
+    set vdd [dict get $block vdd]
+    set input [expr {[dict get $block fraction] * $vdd}]
+    set states [dict get $block states]
+    set bits [dict get $block bits]
+    set steps {}
+    for {set n $settle_clocks} {$n < [llength $states] - 1} {incr n} {
+        set state [expr {[lindex $states $n] - $vdd / 2.0}]
+        set next [expr {[lindex $states $n+1] - $vdd / 2.0}]
+        if {abs($state) > $state_range || abs($next) > $state_range} {
+            continue
+        }
+        lappend steps [list $state $next [expr {$input - $vdd * [lindex $bits $n]}]]
+    }
+    return $steps
+}
+
+proc integrator_fit::fit {blocks} {
     set count [llength $blocks]
     set rows {}
     set targets {}
@@ -138,18 +159,10 @@ proc integrator_fit::fit {blocks} {
     set position -1
     foreach block $blocks {
         incr position
-        set vdd [dict get $block vdd]
-        set input [expr {[dict get $block fraction] * $vdd}]
-        set states [dict get $block states]
-        set bits [dict get $block bits]
         set taken 0
-        for {set n $settle_clocks} {$n < [llength $states] - 1} {incr n} {
-            set state [expr {[lindex $states $n] - $vdd / 2.0}]
-            set next [expr {[lindex $states $n+1] - $vdd / 2.0}]
-            if {abs($state) > $state_range || abs($next) > $state_range} {
-                continue
-            }
-            set row [list $state [expr {$input - $vdd * [lindex $bits $n]}]]
+        foreach step [steps $block] {
+            lassign $step state next drive
+            set row [list $state $drive]
             for {set other 0} {$other < $count} {incr other} {
                 lappend row [expr {$other == $position ? 1.0 : 0.0}]
             }
@@ -187,6 +200,25 @@ proc integrator_fit::fit {blocks} {
         residual [expr {sqrt($squares / [llength $rows])}] clocks $used]
 }
 
+# The test-mode input, the mid-rail divider, read with the leak and the gain coefficient fitted on
+# the other inputs: its offset is the mean residual of its usable clocks over g, taken against
+# VDD/2, so it holds the divider's error together with the loop's offset there.
+proc integrator_fit::test_offset {block result} {
+    set leak [expr {[dict get $result alpha] - 1.0}]
+    set gain [dict get $result gain]
+    set sum 0.0
+    set taken 0
+    foreach step [steps $block] {
+        lassign $step state next drive
+        set sum [expr {$sum + $next - $state - $leak * $state - $gain * $drive}]
+        incr taken
+    }
+    if {$taken < 4} {
+        error "the test-mode input has only $taken usable clocks"
+    }
+    return [expr {$sum / $taken / $gain}]
+}
+
 proc integrator_fit::report {blocks result} {
     foreach block $blocks offset [dict get $result offsets] {
         puts [format "offset_mv = %.4f" [expr {$offset * 1e3}]]
@@ -200,13 +232,24 @@ proc integrator_fit::report {blocks result} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]]} {
-        puts "Error: usage: integrator_fit.tcl CLOCKS SAMPLES"
+    if {[llength $argv] ni {2 3} || ![string is integer -strict [lindex $argv 0]]} {
+        puts "Error: usage: integrator_fit.tcl CLOCKS SAMPLES ?TEST_MODE_SAMPLES?"
         exit 2
     }
     if {[catch {
         set blocks [integrator_fit::read_samples [lindex $argv 1] [lindex $argv 0]]
-        integrator_fit::report $blocks [integrator_fit::fit $blocks]
+        set result [integrator_fit::fit $blocks]
+        if {[llength $argv] == 3} {
+            set test_blocks [integrator_fit::read_samples [lindex $argv 2] [lindex $argv 0]]
+            if {[llength $test_blocks] != 1} {
+                error "the test-mode file holds [llength $test_blocks] inputs, not 1"
+            }
+            set test_offset [integrator_fit::test_offset [lindex $test_blocks 0] $result]
+        }
+        integrator_fit::report $blocks $result
+        if {[llength $argv] == 3} {
+            puts [format "test_mode_offset_mv = %.4f" [expr {$test_offset * 1e3}]]
+        }
     } message]} {
         puts "Error: integrator fit: $message"
         exit 1

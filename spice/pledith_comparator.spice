@@ -93,8 +93,10 @@ xfirst_n4 first IN rail_low VSS sg13_lv_nmos w=0.6u l=1.2u ng=1 as=0.204p ad=0.2
 
 * pmos dither leg
 * Two units in series against four in parallel carry an eighth of the main
-* current, and the units are trimmed about 26 % narrower to set the step near
-* 3.7 mV at tt, the 2 epsilon of the integrator's fitted pole. The leg has a
+* current, and the units are trimmed about 12 % narrower, which sets the step
+* near 4.4 mV at tt. The plan's 3.7 mV leaves the cold corner 0.2 mV above the
+* 2.5 mV floor, less than the leg mismatch takes; 4.4 mV puts the cold and the
+* fast corner about equally far from the window in mismatch sigma. The leg has a
 * switch at each end. When DITHER_UP is low, both
 * ends are parked at VSS, so the leg channel never inverts and couples IN only
 * to ground, and no leg node is left floating near the rail.
@@ -102,8 +104,8 @@ xup_invert up_inverted DITHER_UP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.
 xup_invert_p up_inverted DITHER_UP VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xup_source_switch up_source up_inverted rail_high VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drop well below nUt
 xup_source_park up_source up_inverted VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum
-xup_leg_1 up_middle IN up_source VDD sg13_lv_pmos w=0.59u l=0.5u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; trimmed unit
-xup_leg_2 up_drain IN up_middle VDD sg13_lv_pmos w=0.59u l=0.5u ng=1 as=0.2006p ad=0.2006p ps=1.86u pd=1.86u ; trimmed unit
+xup_leg_1 up_middle IN up_source VDD sg13_lv_pmos w=0.70u l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; trimmed unit
+xup_leg_2 up_drain IN up_middle VDD sg13_lv_pmos w=0.70u l=0.5u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; trimmed unit
 * the drain switch is a transmission gate, because a single device near mid-rail has no overdrive at ss
 xup_drain_switch_p first up_inverted up_drain VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, carries tens of nA
 xup_drain_switch_n first DITHER_UP up_drain VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, carries tens of nA
@@ -118,8 +120,8 @@ xdown_enable down_enabled down_inverted VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=
 xdown_enable_p down_enabled down_inverted VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 xdown_source_switch down_source down_enabled rail_low VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drop well below nUt
 xdown_source_park down_source down_enabled VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-xdown_leg_1 down_middle IN down_source VSS sg13_lv_nmos w=0.445u l=1.2u ng=1 as=0.1513p ad=0.1513p ps=1.57u pd=1.57u ; trimmed unit
-xdown_leg_2 down_drain IN down_middle VSS sg13_lv_nmos w=0.445u l=1.2u ng=1 as=0.1513p ad=0.1513p ps=1.57u pd=1.57u ; trimmed unit
+xdown_leg_1 down_middle IN down_source VSS sg13_lv_nmos w=0.53u l=1.2u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u ; trimmed unit
+xdown_leg_2 down_drain IN down_middle VSS sg13_lv_nmos w=0.53u l=1.2u ng=1 as=0.1802p ad=0.1802p ps=1.74u pd=1.74u ; trimmed unit
 xdown_drain_switch_n first down_enabled down_drain VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, carries tens of nA
 xdown_drain_switch_p first down_inverted down_drain VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, carries tens of nA
 xdown_drain_park down_drain down_enabled VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum

@@ -6,31 +6,38 @@ xm2 p1_b P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88
 
 * Both latches are clocked inverters rather than transmission gates. While P1
 * and its local complement overlap, each can only pull one way, so D never
-* races through to BIT.
+* races through to BIT. In every stack the clocked device sits at the rail and
+* the data device at the output. With the clocked device at the output, a data
+* edge on a closed stack drove the inner node past the rail in ngspice's Newton
+* iterations, which turned the clocked device on into the held node and ended
+* the run in NaN (design failure note 'Transient runs stopped with timestep too
+* small'). Between the rail and
+* the data device, an inner node pushed past the rail turns the clocked device
+* on towards that rail instead.
 
 * master, open while P1 is high
-xm5 master_pu D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
-xm6 master_b p1_b master_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
-xm7 master_b P1 master_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
-xm8 master_pd D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm5 master_pu p1_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack, clock at the rail
+xm6 master_b D master_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack, data at the output
+xm7 master_b D master_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack, data at the output
+xm8 master_pd P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack, clock at the rail
 xm9 master master_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 xm10 master master_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
-xm11 master_kpu master VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
-xm12 master_b P1 master_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
-xm13 master_b p1_b master_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
-xm14 master_kpd master VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm11 master_kpu P1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm12 master_b master master_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm13 master_b master master_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm14 master_kpd p1_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
 
 * slave, open while P1 is low
-xm15 slave_pu master_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
-xm16 slave P1 slave_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack
-xm17 slave p1_b slave_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
-xm18 slave_pd master_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack
+xm15 slave_pu P1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack, clock at the rail
+xm16 slave master_b slave_pu VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum stack, data at the output
+xm17 slave master_b slave_pd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack, data at the output
+xm18 slave_pd p1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum stack, clock at the rail
 xm19 slave_b slave VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 xm20 slave_b slave VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ minimum
-xm21 slave_kpu slave_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
-xm22 slave p1_b slave_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
-xm23 slave P1 slave_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
-xm24 slave_kpd slave_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm21 slave_kpu p1_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm22 slave slave_b slave_kpu VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ keeper, only holds the node
+xm23 slave slave_b slave_kpd VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
+xm24 slave_kpd P1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ keeper, only holds the node
 
 * output
 xm25 BIT slave_b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  $ logic input, wire and four gates
@@ -40,16 +47,18 @@ xm26 BIT slave_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps
 * A nor latch is set by P2 and cleared by a late copy of P1, so the feedback switches hold the plate
 * from P2 rising until the auto-zero switch has closed in the next phase 1. Released together with
 * the transfer switch, their charge on the plate would reach F through Cs and depend on BIT.
+* In each series pmos pair the latch's own feedback sits at the rail and the outside input (clear
+* or P2) at the output, for the same reason as in the clocked inverters above.
 xm3 clear p1_b VSS VSS sg13_lv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ clears after the auto-zero gate is up
 xm4 clear p1_b VDD VDD sg13_lv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ clears after the auto-zero gate is up
 xm35 enable clear VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 xm36 enable enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
-xm37 enable_pu clear VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
-xm38 enable enable_b enable_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm37 enable_pu enable_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm38 enable clear enable_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
 xm39 enable_b P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
 xm40 enable_b enable VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum
-xm41 enable_b_pu P2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
-xm42 enable_b enable enable_b_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm41 enable_b_pu enable VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
+xm42 enable_b P2 enable_b_pu VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ series pair, rises as fast as it falls
 
 * high switch driver, low for BIT and enable
 xm27 FB_HIGH_B BIT high_pd VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stack, switch gate down in 100 ps

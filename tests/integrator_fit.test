@@ -79,4 +79,23 @@ test missing_file_exit {the script exits non-zero on a missing file} -body {
     list [lindex [dict get $options -errorcode] 0] [string match "Error: *" $output]
 } -result {CHILDSTATUS 1}
 
+test test_mode_offset {the test-mode offset of a known loop comes back with the fitted alpha and g} -body {
+    write_samples $scratch/normal.dat {{0.1 1.5e-3} {0.5 -2.0e-3} {0.9 0.7e-3}}
+    write_samples $scratch/test_mode.dat [list [list 0.5 -3.1e-3 0.9985 0.2 1.2 36 0.021]]
+    exec tclsh [file join [file dirname [file normalize [info script]]] .. scripts integrator_fit.tcl] 36 $scratch/normal.dat $scratch/test_mode.dat
+} -match glob -result "*\ntest_mode_offset_mv = -3.1000"
+
+test test_mode_missing {a missing test-mode file fails the script} -body {
+    write_samples $scratch/normal2.dat {{0.1 1.5e-3} {0.5 -2.0e-3} {0.9 0.7e-3}}
+    catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. scripts integrator_fit.tcl] 36 $scratch/normal2.dat $scratch/none.dat} output options
+    list [lindex [dict get $options -errorcode] 0] [string match "Error: *no sample file*" $output]
+} -result {CHILDSTATUS 1}
+
+test test_mode_two_inputs {a test-mode file with two inputs fails} -body {
+    write_samples $scratch/normal3.dat {{0.1 1.5e-3} {0.5 -2.0e-3} {0.9 0.7e-3}}
+    write_samples $scratch/test_two.dat {{0.5 0} {0.5 0}}
+    catch {exec tclsh [file join [file dirname [file normalize [info script]]] .. scripts integrator_fit.tcl] 36 $scratch/normal3.dat $scratch/test_two.dat} output options
+    list [lindex [dict get $options -errorcode] 0] [string match "*holds 2 inputs*" $output]
+} -result {CHILDSTATUS 1}
+
 cleanupTests

@@ -2,7 +2,7 @@
 
 pledith is a first-order, single-bit, switched-capacitor delta-sigma modulator on IHP SG13G2 for on-chip observability. It is small enough to be placed many times across a die, and it turns a node voltage between VSS and VDD into a bitstream at 32 MHz whose ones density is VIN/VDD. The supply is the reference, and the oversampling ratio of 1024 gives a 15.6 kHz band. Its comparator has a threshold that a pseudo-random bit moves by a few millivolts, which dithers the quantizer against idle tones without a dither DAC. The technique follows "Efficient Shaped Quantizer Dithering Implementation for Sigma Delta Modulators" (Anabtawi, Ferzli, Harmanani), Sections II and III.
 
-Every analog block is sg13_lv transistors with the kit's cap_cmim and rppd, written as hand-made SPICE. The control logic is SystemVerilog mapped onto sg13g2 standard cells, and every transistor run includes the whole synthesised netlist.
+Every analog block is sg13_lv transistors with the kit's cap_cmim and rppd, written as hand-made SPICE. The control logic is SystemVerilog mapped onto sg13g2 standard cells. The modulator bench runs the logic's RTL in Icarus through ngspice's d_cosim, with every analog block on transistors, and adds the supply current of the synthesised netlist on transistors from a second run of the same deck; the whole netlist on transistors would take about 90 CPU minutes a point.
 
 ## Block diagram
 
