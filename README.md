@@ -45,7 +45,25 @@ Every analog block is sg13_lv transistors with the kit's cap_cmim and rppd, writ
 
 ## Results
 
-RESULTS
+Every figure comes from the schematic: no cell is drawn yet, so there is no extracted figure, and the real-number model is not built, so there is none from the model. The figures are those of the CI run of commit c25d3bf on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pledith.toml`, verdict SIGNOFF OPEN after 3296 s), read from build/signoff/pledith/spec/values.csv and the bench logs of that run. The script of that commit then rejected the OPEN verdict line by a pattern that was too narrow; the next commit mends the pattern and nothing else that CI runs. Rows that are not met or not built stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| density_transfer | -0.02 to 0.02 | -0.0023 (10, 50, 90 %: -0.0023, 0, -0.0016) | tt_1v20_27c | met |
+| density_quarter_scale | -0.02 to 0.02 | 0 | tt, ss and ff at 25 % | met |
+| startup | at most 32 clocks | 0 clocks | tt, ss and ff at 25 % | met |
+| supply_current | at most 150 uA | 88.3 uA (analog 70.5, logic 17.8) | tt_1v20_27c at 50 % | met |
+| integrator_dc_gain | at least 60 dB | 63.4 dB | ff_1v32_85c | met |
+| amplifier_phase_margin | at least 45 deg | 53.4 deg | ff_1v32_85c | met |
+| threshold_shift | 2.5 to 6.5 mV | 3.22 mV (tt 4.40, ff 5.75) | ss_1v08_m20c | met |
+| threshold_shift_mismatch (project) | 2.5 to 6.5 mV over 20 samples | 2.70 and 6.21 mV | ss and ff | met |
+| comparator_kickback (project) | at most 0.1 mV | 0.077 mV | ss_1v08_m20c | met |
+| residual_offset | -2.5 to 2.5 mV over 30 samples | -4.84 mV (mean -1.6, sigma 1.6) | tt_1v20_27c | missed, pending |
+| offset_every_corner (project) | -2.5 to 2.5 mV | 3.24 mV at 90 %; no value at ff | ss_1v08_m20c | missed, pending |
+| sndr, idle_tone_prominence, idle_tone_reduction, model_agreement | see the limits | none | | not built, pending |
+| logic_bench, logic_reset, flow_routing, flow_setup_slack, flow_hold_slack | see the limits | none | | not built, pending |
+
+Other figures of the same run: the integrator's fitted pole α is 0.99948 at tt and 0.99464 at ss, its gain coefficient 0.2000 at tt; the auto-zero and transfer switches are 2.8 kΩ at mid-rail at tt and 4.2 kΩ at ss; the test-mode path reads -1.81 mV at tt; the comparator takes 11.4 uA and 14 ns to resolve 2 mV at tt; BIT settles about 1 ns before P2 rises. The ff_1v32_85c integrator run stops in its test-mode run with NaN from a Newton iterate, described in doc/failures.
 
 ## Tools
 
