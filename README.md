@@ -45,7 +45,7 @@ Every analog block is sg13_lv transistors with the kit's cap_cmim and rppd, writ
 
 ## Results
 
-Every figure comes from the schematic: no cell is drawn yet, so there is no extracted figure, and the real-number model is not built, so there is none from the model. The figures are those of the CI run of commit c25d3bf on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pledith.toml`, verdict SIGNOFF OPEN after 3296 s), read from build/signoff/pledith/spec/values.csv and the bench logs of that run. The script of that commit then rejected the OPEN verdict line by a pattern that was too narrow; the next commit mends the pattern and nothing else that CI runs. Rows that are not met or not built stand in signoff/pending with their reasons.
+Every figure comes from the schematic: no cell is drawn yet, so there is no extracted figure, and the real-number model is not built, so there is none from the model. The figures are those of the CI run of commit 7710810 on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pledith.toml`, verdict SIGNOFF OPEN, exit 0, after 3347 s), read from build/signoff/pledith/spec/values.csv and the bench logs of that run; the run of commit c25d3bf before it gave the same values. Rows that are not met or not built stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -74,6 +74,7 @@ The project needs these tools on the machine:
 | `signoff` | the project's sign-off; `signoff run signoff/pledith.toml` runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
 | ngspice 45 with the kit's OSDI models | every transistor bench |
 | Yosys with read_slang | maps pledith_control onto sg13g2 standard cells |
+| Icarus Verilog | runs pledith_control's RTL inside the modulator bench through ngspice's d_cosim |
 | tclsh with tcllib | analysis scripts and their tests |
 | IHP SG13G2 under `PDK_ROOT` | devices, standard cells and their Liberty |
 
