@@ -1,11 +1,11 @@
 .DELETE_ON_ERROR:
 
-.PHONY: all setup control test modulator crossings clean
+.PHONY: all setup control layout test modulator crossings clean
 
 FRACTION ?= 0.25
 PACKAGES = tcl tcllib patch
 
-all: control
+all: control layout
 
 # Debian packages the scripts and tests use, installed where missing
 setup:
@@ -31,7 +31,18 @@ build/pledith_control.vvp: benches/pledith_control_cosim.v rtl/pledith_control.s
 	mkdir -p build
 	iverilog -g2012 -s pledith_control_cosim -o $@ $^
 
-test: setup control
+# the drawn core from its script, as .mag and GDS in build/layout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/pledith_amplifier.gds
+
+build/layout/pledith_amplifier.gds: layout/pledith_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pledith_core.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	klayout -zz -rd files="$$(echo build/layout/*.gds)" -r layout/extblock.py
+
+test: setup control layout
 	tclsh tests/all.tcl
 
 # the main job: the whole modulator at the typical corner on a DC input

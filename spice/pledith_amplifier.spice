@@ -36,18 +36,4 @@ xm2pt OUT first outp VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.
 xrz first comp VSS rppd w=0.5u l=40u b=0
 xcc OUT comp cap_cmim w=4.6u l=4.6u
 
-* wire loads
-* four gates
-cw_pmirror pmirror VSS 1.1f
-* four gates
-cw_nmirror nmirror VSS 1.1f
-* four gates and the resistor
-cw_first first VSS 1.1f
-cw_pdiode pdiode VSS 0.5f
-cw_pout pout VSS 0.5f
-cw_ndiode ndiode VSS 0.5f
-cw_nout nout VSS 0.5f
-cw_comp comp VSS 0.5f
-cw_outn outn VSS 0.5f
-cw_outp outp VSS 0.5f
 .ends pledith_amplifier

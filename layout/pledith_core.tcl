@@ -1,0 +1,309 @@
+drc off
+units microns
+snap internal
+
+# wiring plan
+# Devices stand in rows. Every source, drain and tap is strapped down on metal2 to a metal3
+# track in the channel below its row, every gate up to a track in the channel above it. Each
+# net has its own track in a channel and its own metal4 column across the channels, so no two
+# nets ever cross on one layer.
+set pitch_track 0.5
+set pitch_column 0.6
+set device_gap 0.6
+set well_gap 1.6
+
+proc um {value} {return "${value}um"}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a cut with its metals stretched along the wires, vertical on the even metals
+proc via_pad {layer x y} {
+    set below [dict get {via1 m1 via2 m2 via3 m3} $layer]
+    set above [dict get {via1 m2 via2 m3 via3 m4} $layer]
+    foreach metal [list $below $above] {
+        if {$metal in {m2 m4}} {
+            paint_box $metal [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+        } elseif {$metal eq "m1"} {
+            paint_box $metal [expr {$x - 0.11}] [expr {$y - 0.16}] [expr {$x + 0.11}] [expr {$y + 0.16}]
+        } elseif {$metal eq "m3"} {
+            paint_box $metal [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        }
+    }
+    paint_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_point {path} {
+    findlabel $path
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# a block is described row by row, bottom first
+# row: {type bulk {name model w l nf drain gate source} ...}
+proc block_begin {name} {
+    global block
+    array unset block
+    set block(name) $name
+    set block(rows) {}
+    set block(pads) {}
+    set block(columns_fixed) {}
+    cellname rename (UNNAMED) $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc row {type bulk devices} {
+    global block
+    lappend block(rows) [list $type $bulk $devices]
+}
+
+proc channel_nets {index side} {
+    lassign [lindex $::block(rows) $index] type bulk devices
+    if {$type eq "r"} {
+        lassign $devices name w l segments end_a end_b
+        return [expr {$side eq "down" ? [list $bulk] : [list $end_a $end_b]}]
+    }
+    set nets [expr {$side eq "down" ? [list $bulk] : {}}]
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source
+        set these [expr {$side eq "down" ? [list $drain $source] : [list $gate]}]
+        foreach net $these {if {$net ni $nets} {lappend nets $net}}
+    }
+    return $nets
+}
+
+proc tap {type net x y height} {
+    global block
+    if {$type eq "n"} {set diffusion psubdiff; set contact psc} else {set diffusion nsubdiff; set contact nsc}
+    paint_box $diffusion $x $y [expr {$x + 0.62}] [expr {$y + $height}]
+    paint_box $contact [expr {$x + 0.15}] [expr {$y + 0.15}] [expr {$x + 0.47}] [expr {$y + $height - 0.15}]
+    paint_box m1 [expr {$x + 0.15}] [expr {$y + 0.09}] [expr {$x + 0.47}] [expr {$y + $height - 0.09}]
+    set center_x [expr {$x + 0.31}]
+    set via_y [expr {$y - 0.3}]
+    paint_box m1 [expr {$center_x - 0.1}] [expr {$via_y - 0.15}] [expr {$center_x + 0.1}] [expr {$y + 0.3}]
+    via_pad via1 $center_x $via_y
+    lappend block(pads) [list $net $center_x $via_y down $block(current_row)]
+    return [expr {$x + 0.62}]
+}
+
+# an rppd in straight segments joined in series at alternate ends, with its own substrate ring
+proc place_resistor {index y} {
+    global block
+    lassign [lindex $block(rows) $index] type bulk resistor
+    lassign $resistor name w l segments end_a end_b
+    box values [um 0.5] [um $y] [um 0.5] [um $y]
+    magic::gencell sg13g2::rppd $name w $w l $l nx $segments bar 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move [um 0] [um [expr {$y - $y1}]]
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set end [expr {$i % 2 == 0 ? "R2" : "R1"}]
+        lassign [label_point $name/${end}_$i] xa ya
+        lassign [label_point $name/${end}_[expr {$i + 1}]] xb yb
+        paint_box m2 $xa [expr {$ya - 0.1}] $xb [expr {$ya + 0.1}]
+    }
+    lassign [label_point $name/R1_0] xa ya
+    lappend block(pads) [list $end_a $xa $ya up $index]
+    set last [expr {$segments - 1}]
+    lassign [label_point $name/[expr {$last % 2 == 0 ? "R2" : "R1"}]_$last] xb yb
+    lappend block(pads) [list $end_b $xb $yb up $index]
+    lassign [label_point $name/B] xc yc
+    via_pad via1 $xc $yc
+    lappend block(pads) [list $bulk $xc $yc down $index]
+    set block(row_$index) [list $y [expr {$y + $y2 - $y1}] [expr {$x2 + 0.5 - $x1}]]
+    return [expr {$y + $y2 - $y1}]
+}
+
+# place one row with its bottom edge at y and return its top edge
+proc place_row {index y} {
+    global block device_gap
+    lassign [lindex $block(rows) $index] type bulk devices
+    if {$type eq "r"} {return [place_resistor $index $y]}
+    set block(current_row) $index
+    set height 0.9
+    set x [expr {0.62 + $device_gap}]
+    foreach device $devices {
+        lassign $device name model w l nf drain gate source
+        box values [um $x] [um $y] [um $x] [um $y]
+        magic::gencell sg13g2::$model $name w [expr {$w / $nf}] l $l nf $nf guard 0 botc 0 \
+            conn_gates 1 viagate 0 viasrc 0 viadrn 0
+        select cell $name
+        lassign [box values] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+        set x [expr {$x2 + $device_gap}]
+
+        # diffusions alternate from the left, drain first, each brought below the device on metal1
+        if {$nf == 1} {
+            lassign [label_point $name/D] first_x contact_y
+            set pitch [expr {[lindex [label_point $name/S] 0] - $first_x}]
+        } else {
+            lassign [label_point $name/D0] first_x contact_y
+            set pitch [expr {[lindex [label_point $name/S1] 0] - $first_x}]
+        }
+        set via_y [expr {$y - 0.3}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set net [expr {$i % 2 == 0 ? $drain : $source}]
+            set contact_x [expr {$first_x + $i * $pitch}]
+            paint_box m1 [expr {$contact_x - 0.1}] [expr {$via_y - 0.15}] [expr {$contact_x + 0.1}] $contact_y
+            via_pad via1 $contact_x $via_y
+            lappend block(pads) [list $net $contact_x $via_y down $index]
+        }
+
+        # the gate fingers are joined on metal1 above the device
+        lassign [label_point $name/[expr {$nf == 1 ? "G" : "G"}]] gate_x gate_y
+        set block(gate_$name) [list $gate_x $gate_y $gate]
+    }
+    foreach device $devices {
+        set name [lindex $device 0]
+        lassign $block(gate_$name) gate_x gate_y gate
+        set via_y [expr {$y + $height + 0.3}]
+        paint_box m1 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] [expr {$via_y + 0.15}]
+        via_pad via1 $gate_x $via_y
+        lappend block(pads) [list $gate $gate_x $via_y up $index]
+    }
+    set x [expr {$x - $device_gap}]
+    tap $type $bulk 0 $y $height
+    set x [tap $type $bulk [expr {$x + $device_gap}] $y $height]
+    if {$type eq "p"} {
+        paint_box nwell -0.31 [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + $height + 0.31}]
+    }
+    set block(row_$index) [list $y [expr {$y + $height}] $x]
+    return [expr {$y + $height}]
+}
+
+# rows and their channels, bottom up
+proc place_rows {} {
+    global block pitch_track
+    set y 0
+    for {set index 0} {$index < [llength $block(rows)]} {incr index} {
+        foreach side {down up} {
+            set nets [channel_nets $index $side]
+            if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
+            foreach net $nets {
+                set block(track_${index}_${side}_$net) [expr {$y + 0.3}]
+                set y [expr {$y + $pitch_track}]
+            }
+            set y [expr {$y + 0.4}]
+        }
+    }
+    set block(top) $y
+}
+
+# a metal4 column for every net in more than one channel, near the middle of its pads
+proc assign_columns {} {
+    global block pitch_column
+    set taken {}
+    foreach {net x y} $block(columns_fixed) {
+        set block(column_$net) $x
+        lappend taken $x
+    }
+    set nets {}
+    foreach pad $block(pads) {
+        lassign $pad net x y side index
+        lappend block(pads_$net) $x
+        dict lappend channels $net ${index}_$side
+    }
+    dict for {net list} $channels {
+        if {[info exists block(column_$net)]} continue
+        if {[llength [lsort -unique $list]] < 2} continue
+        set xs $block(pads_$net)
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set slot [expr {round($middle / $pitch_column)}]
+        for {set step 0} {1} {incr step} {
+            foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
+                set x [expr {$candidate * $pitch_column}]
+                set free 1
+                foreach other $taken {if {abs($other - $x) < $pitch_column - 1e-6} {set free 0}}
+                if {$free && $x > 0.3} break
+                set free 0
+            }
+            if {$free} break
+        }
+        set block(column_$net) $x
+        lappend taken $x
+    }
+}
+
+proc draw_wiring {} {
+    global block
+    set spans {}
+    foreach pad $block(pads) {
+        lassign $pad net x y side index
+        set track $block(track_${index}_${side}_$net)
+        paint_box m2 [expr {$x - 0.1}] [expr {min($y, $track) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $track) + 0.1}]
+        via_pad via2 $x $track
+        dict lappend spans "$net $track" $x
+    }
+    set column_ends {}
+    dict for {key xs} $spans {
+        lassign $key net track
+        if {[info exists block(column_$net)]} {
+            set column $block(column_$net)
+            lappend xs $column
+            via_pad via3 $column $track
+            dict lappend column_ends $net $track
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.8)}]
+        paint_box m3 $left [expr {$track - 0.1}] $right [expr {$track + 0.1}]
+        if {![info exists block(label_$net)]} {set block(label_$net) [list [lindex $xs 0] $track]}
+    }
+    foreach {net x y} $block(columns_fixed) {dict lappend column_ends $net $y}
+    dict for {net ys} $column_ends {
+        set x $block(column_$net)
+        paint_box m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+}
+
+proc label_ports {ports} {
+    global block
+    set index 0
+    foreach net $ports {
+        lassign $block(label_$net) x y
+        box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $net c metal3
+        port make [incr index]
+    }
+}
+
+proc block_end {ports} {
+    global block
+    assign_columns
+    draw_wiring
+    label_ports $ports
+    select top cell
+    save $block(name)
+    writeall force
+    gds write $block(name).gds
+}
+
+# amplifier
+block_begin pledith_amplifier
+# the 20 kohm miller zero, 40 um of rppd in four segments
+row r VSS {xrz 0.5 10 4 first comp}
+row n VSS {
+    {xm1n sg13_lv_nmos 0.48 0.5 1 pmirror IN VSS}
+    {xmnc sg13_lv_nmos 1.52 0.25 1 nmirror nmirror ndiode}
+    {xmno sg13_lv_nmos 1.49 0.35 1 first nmirror nout}
+    {xmnd sg13_lv_nmos 0.53 0.35 1 ndiode nmirror VSS}
+    {xmnm sg13_lv_nmos 0.37 0.35 1 nout nmirror VSS}
+    {xm2n sg13_lv_nmos 1.22 0.35 1 outn first VSS}
+    {xm2nt sg13_lv_nmos 3.66 0.2 2 OUT first outn}
+}
+row p VDD {
+    {xm1p sg13_lv_pmos 0.95 0.5 1 nmirror IN VDD}
+    {xmpc sg13_lv_pmos 1.52 0.25 1 pmirror pmirror pdiode}
+    {xmpo sg13_lv_pmos 0.74 0.35 1 first pmirror pout}
+    {xmpd sg13_lv_pmos 0.76 0.35 1 pdiode pmirror VDD}
+    {xmpm sg13_lv_pmos 0.27 0.35 1 pout pmirror VDD}
+    {xm2p sg13_lv_pmos 4 0.35 2 outp first VDD}
+    {xm2pt sg13_lv_pmos 12 0.2 4 OUT first outp}
+}
+place_rows
+block_end {IN OUT VDD VSS}
+
+quit -noprompt
