@@ -270,6 +270,13 @@ proc label_ports {ports} {
     }
 }
 
+# a capacitor above the rows, its plates reached by metal4 columns from below
+proc capacitor {name x size top bottom} {
+    global block
+    set pads [mim_capacitor $name $x [expr {$block(top) + 1.0}] $size $top $bottom]
+    dict for {net point} $pads {lappend block(columns_fixed) $net {*}$point}
+}
+
 proc block_end {ports} {
     global block
     assign_columns
