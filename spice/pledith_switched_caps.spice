@@ -59,19 +59,4 @@ xmtransfer_guard transfer_gate VDD transfer_mid VSS sg13_lv_nmos w=0.3u l=0.13u 
 xmtransfer_off transfer_mid P2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u  $ F-side charge against the auto-zero switch
 
-* wire loads
-* four devices and two plates
-cw_plate plate VSS 0.9f
-* main switch, follower and charge device gates, two drains
-cw_autozero_gate autozero_gate VSS 1.1f
-cw_autozero_base autozero_base VSS 0.7f
-cw_autozero_boost autozero_boost VSS 0.9f
-cw_autozero_hold autozero_hold VSS 0.5f
-cw_autozero_mid autozero_mid VSS 0.5f
-* main switch, follower and charge device gates, two drains
-cw_transfer_gate transfer_gate VSS 1.1f
-cw_transfer_base transfer_base VSS 0.7f
-cw_transfer_boost transfer_boost VSS 0.9f
-cw_transfer_hold transfer_hold VSS 0.5f
-cw_transfer_mid transfer_mid VSS 0.5f
 .ends pledith_switched_caps
