@@ -196,6 +196,7 @@ proc block_begin {name} {
     set block(rows) {}
     set block(pads) {}
     set block(columns_fixed) {}
+    set block(quiet) {}
     cellname rename (UNNAMED) $name
     load $name
     box values 0 0 0 0
@@ -327,6 +328,16 @@ proc place_rows {} {
     for {set index 0} {$index < [llength $block(rows)]} {incr index} {
         foreach side {down up} {
             set nets [channel_nets $index $side]
+
+            # quiet nets next to the row, a free track away from the rest
+            set quiet {}
+            foreach net $block(quiet) {
+                set at [lsearch -exact $nets $net]
+                if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
+            }
+            if {[llength $quiet] && [llength $nets]} {
+                if {$side eq "down"} {set nets [concat $nets {{}} $quiet]} else {set nets [concat $quiet {{}} $nets]}
+            }
             if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
             foreach net $nets {
                 set block(track_${index}_${side}_$net) [expr {$y + 0.3}]
@@ -469,6 +480,9 @@ block_end {IN OUT VDD VSS}
 
 # switched capacitors
 block_begin pledith_switched_caps
+# Wiring from OUT to X is reset with the auto-zero switch every phase 1 and takes its share of
+# the state each phase 2, so it leaks the integrator like a lower pole. X keeps its distance.
+set block(quiet) {X}
 row n VSS {
     {xmlow sg13_lv_nmos 0.5 0.13 1 plate FB_LOW VSS}
     {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
