@@ -202,9 +202,9 @@ proc block_begin {name} {
     box values 0 0 0 0
 }
 
-proc row {type bulk devices} {
+proc row {type bulk devices {start 0}} {
     global block
-    lappend block(rows) [list $type $bulk $devices]
+    lappend block(rows) [list $type $bulk $devices $start]
 }
 
 proc channel_nets {index side} {
@@ -267,11 +267,11 @@ proc place_resistor {index y} {
 # place one row with its bottom edge at y and return its top edge
 proc place_row {index y} {
     global block device_gap
-    lassign [lindex $block(rows) $index] type bulk devices
+    lassign [lindex $block(rows) $index] type bulk devices start
     if {$type eq "r"} {return [place_resistor $index $y]}
     set block(current_row) $index
     set height 0.9
-    set x [expr {0.62 + $device_gap}]
+    set x [expr {$start + 0.62 + $device_gap}]
     foreach device $devices {
         lassign $device name model w l nf drain gate source
         box values [um $x] [um $y] [um $x] [um $y]
@@ -312,10 +312,10 @@ proc place_row {index y} {
         lappend block(pads) [list $gate $gate_x $via_y up $index]
     }
     set x [expr {$x - $device_gap}]
-    tap $type $bulk 0 $y $height
+    tap $type $bulk $start $y $height
     set x [tap $type $bulk [expr {$x + $device_gap}] $y $height]
     if {$type eq "p"} {
-        paint_box nwell -0.31 [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + $height + 0.31}]
+        paint_box nwell [expr {$start - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + $height + 0.31}]
     }
     set block(row_$index) [list $y [expr {$y + $height}] $x]
     return [expr {$y + $height}]
@@ -329,14 +329,16 @@ proc place_rows {} {
         foreach side {down up} {
             set nets [channel_nets $index $side]
 
-            # quiet nets next to the row, a free track away from the rest
+            # quiet nets next to the row, each a free track away from the next
             set quiet {}
             foreach net $block(quiet) {
                 set at [lsearch -exact $nets $net]
                 if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
             }
             if {[llength $quiet] && [llength $nets]} {
-                if {$side eq "down"} {set nets [concat $nets {{}} $quiet]} else {set nets [concat $quiet {{}} $nets]}
+                set spaced {}
+                foreach net $quiet {lappend spaced $net {}}
+                if {$side eq "down"} {set nets [concat $nets [lreverse $spaced]]} else {set nets [concat $spaced $nets]}
             }
             if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
             foreach net $nets {
@@ -355,7 +357,7 @@ proc assign_columns {} {
     set taken {}
     foreach {net x y} $block(columns_fixed) {
         set block(column_$net) $x
-        lappend taken $x
+        lappend taken $x [expr {$net in $block(quiet)}]
     }
     set nets {}
     foreach pad $block(pads) {
@@ -369,18 +371,22 @@ proc assign_columns {} {
         set xs $block(pads_$net)
         set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set slot [expr {round($middle / $pitch_column)}]
+        set quiet [expr {$net in $block(quiet)}]
         for {set step 0} {1} {incr step} {
             foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
                 set x [expr {$candidate * $pitch_column}]
                 set free 1
-                foreach other $taken {if {abs($other - $x) < $pitch_column - 1e-6} {set free 0}}
+                foreach {other other_quiet} $taken {
+                    set distance [expr {$pitch_column * (1 + ($quiet || $other_quiet))}]
+                    if {abs($other - $x) < $distance - 1e-6} {set free 0}
+                }
                 if {$free && $x > 0.3} break
                 set free 0
             }
             if {$free} break
         }
         set block(column_$net) $x
-        lappend taken $x
+        lappend taken $x $quiet
     }
 }
 
@@ -428,9 +434,10 @@ proc label_ports {ports} {
 }
 
 # a capacitor above the rows, its plates reached by metal4 columns from below
-proc capacitor {name x size top bottom} {
+proc capacitor {name x size top bottom {y ""}} {
     global block
-    set pads [mim_capacitor $name $x [expr {$block(top) + 1.0}] $size $top $bottom]
+    if {$y eq ""} {set y [expr {$block(top) + 1.0}]}
+    set pads [mim_capacitor $name $x $y $size $top $bottom]
     dict for {net point} $pads {lappend block(columns_fixed) $net {*}$point}
 }
 
@@ -482,42 +489,48 @@ block_end {IN OUT VDD VSS}
 block_begin pledith_switched_caps
 # Wiring from OUT to X is reset with the auto-zero switch every phase 1 and takes its share of
 # the state each phase 2, so it leaks the integrator like a lower pole. X keeps its distance.
-set block(quiet) {X}
+# Every femtofarad on a boosted gate or boost node is charge shared with its 47 fF bootstrap
+# capacitor, which costs the switch its overdrive at ss_1v08_m20c, so those keep theirs too, and
+# so does F, which floats in phase 1 while the transfer switch's base falls.
+set block(quiet) {X F autozero_gate transfer_gate autozero_boost transfer_boost}
 row n VSS {
     {xmlow sg13_lv_nmos 0.5 0.13 1 plate FB_LOW VSS}
     {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
-    {xmautozero sg13_lv_nmos 0.45 0.13 1 X autozero_gate OUT}
-    {xmautozero_follow sg13_lv_nmos 0.3 0.13 1 autozero_base autozero_gate OUT}
-    {xmautozero_guard sg13_lv_nmos 0.3 0.13 1 autozero_gate VDD autozero_mid}
-    {xmautozero_off sg13_lv_nmos 0.3 0.13 1 autozero_mid P1B VSS}
-    {xmautozero_release sg13_lv_nmos 0.15 0.13 1 autozero_hold P1 autozero_base}
     {xmautozero_reset sg13_lv_nmos 0.3 0.13 1 autozero_base P2 VSS}
-    {xmtransfer_reset sg13_lv_nmos 0.3 0.13 1 transfer_base P1 VSS}
-    {xmtransfer_release sg13_lv_nmos 0.15 0.13 1 transfer_hold P2 transfer_base}
-    {xmtransfer_off sg13_lv_nmos 0.3 0.13 1 transfer_mid P2B VSS}
-    {xmtransfer_guard sg13_lv_nmos 0.3 0.13 1 transfer_gate VDD transfer_mid}
-    {xmtransfer_follow sg13_lv_nmos 0.3 0.13 1 transfer_base transfer_gate OUT}
+    {xmautozero_release sg13_lv_nmos 0.15 0.13 1 autozero_hold P1 autozero_base}
+    {xmautozero_off sg13_lv_nmos 0.3 0.13 1 autozero_mid P1B VSS}
+    {xmautozero_guard sg13_lv_nmos 0.3 0.13 1 autozero_gate VDD autozero_mid}
+    {xmautozero_follow sg13_lv_nmos 0.3 0.13 1 autozero_base autozero_gate OUT}
+    {xmautozero sg13_lv_nmos 0.45 0.13 1 X autozero_gate OUT}
     {xmtransfer sg13_lv_nmos 0.55 0.13 1 F transfer_gate OUT}
+    {xmtransfer_follow sg13_lv_nmos 0.3 0.13 1 transfer_base transfer_gate OUT}
+    {xmtransfer_guard sg13_lv_nmos 0.3 0.13 1 transfer_gate VDD transfer_mid}
+    {xmtransfer_off sg13_lv_nmos 0.3 0.13 1 transfer_mid P2B VSS}
+    {xmtransfer_release sg13_lv_nmos 0.15 0.13 1 transfer_hold P2 transfer_base}
+    {xmtransfer_reset sg13_lv_nmos 0.3 0.13 1 transfer_base P1 VSS}
 }
+# the bootstrap devices sit in wells on their boost nodes, each above its own switch
+row p autozero_boost {
+    {xmautozero_charge sg13_lv_pmos 0.3 0.13 1 autozero_boost autozero_gate VDD}
+    {xmautozero_lift sg13_lv_pmos 0.3 0.13 1 autozero_gate autozero_hold autozero_boost}
+} 4
+row p transfer_boost {
+    {xmtransfer_lift sg13_lv_pmos 0.3 0.13 1 transfer_gate transfer_hold transfer_boost}
+    {xmtransfer_charge sg13_lv_pmos 0.3 0.13 1 transfer_boost transfer_gate VDD}
+} 10
 row p VDD {
     {xmhigh sg13_lv_pmos 1 0.13 1 plate FB_HIGH_B VDD}
     {xmsample_p sg13_lv_pmos 2 0.13 1 plate P1DB VSAMPLE}
     {xmautozero_park sg13_lv_pmos 0.3 0.13 1 autozero_hold P1 VDD}
     {xmtransfer_park sg13_lv_pmos 0.3 0.13 1 transfer_hold P2 VDD}
 }
-# the bootstrap devices sit in wells on their boost nodes
-row p autozero_boost {
-    {xmautozero_charge sg13_lv_pmos 0.3 0.13 1 autozero_boost autozero_gate VDD}
-    {xmautozero_lift sg13_lv_pmos 0.3 0.13 1 autozero_gate autozero_hold autozero_boost}
-}
-row p transfer_boost {
-    {xmtransfer_charge sg13_lv_pmos 0.3 0.13 1 transfer_boost transfer_gate VDD}
-    {xmtransfer_lift sg13_lv_pmos 0.3 0.13 1 transfer_gate transfer_hold transfer_boost}
-}
 place_rows
 capacitor_bank 0
-capacitor xcb_autozero 34 5.5 autozero_boost autozero_base
-capacitor xcb_transfer 42 5.5 transfer_boost transfer_base
+
+# bootstrap capacitors beside their rows, at either side
+set right [lindex $block(row_0) 2]
+capacitor xcb_autozero -8 5.5 autozero_boost autozero_base [expr {[lindex $block(row_1) 0] + 1.0}]
+capacitor xcb_transfer [expr {$right + 1.5}] 5.5 transfer_boost transfer_base [expr {[lindex $block(row_2) 0] + 1.0}]
 block_end {VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS}
 
 quit -noprompt
