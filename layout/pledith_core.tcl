@@ -50,7 +50,8 @@ proc block_begin {name} {
     set block(rows) {}
     set block(pads) {}
     set block(columns_fixed) {}
-    cellname rename (UNNAMED) $name
+    # only the first block can take over the empty cell Magic starts with
+    if {"(UNNAMED)" in [cellname list allcells]} {cellname rename (UNNAMED) $name}
     load $name
     box values 0 0 0 0
 }
@@ -128,10 +129,15 @@ proc place_row {index y} {
     foreach device $devices {
         lassign $device name model w l nf drain gate source
         box values [um $x] [um $y] [um $x] [um $y]
-        magic::gencell sg13g2::$model $name w [expr {$w / $nf}] l $l nf $nf guard 0 botc 0 \
-            conn_gates 1 viagate 0 viasrc 0 viadrn 0
+        # The generator's gate bar reaches over the source and drain, and comes too close to
+        # the dogbone contacts of a narrow finger on metal1, so a narrow single finger has none.
+        set finger [expr {double($w) / $nf}]
+        set joined [expr {$nf > 1 || $finger >= 0.3}]
+        magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard 0 botc 0 \
+            conn_gates $joined viagate 0 viasrc 0 viadrn 0
         select cell $name
         lassign [box values] x1 y1 x2 y2
+        set block(box_$name) [list $x1 $y1 $x2 $y2]
         set height [expr {max($height, $y2 - $y1)}]
         set x [expr {$x2 + $device_gap}]
 
@@ -156,6 +162,32 @@ proc place_row {index y} {
         lassign [label_point $name/[expr {$nf == 1 ? "G" : "G"}]] gate_x gate_y
         set block(gate_$name) [list $gate_x $gate_y $gate]
     }
+
+    # A p device out of latch-up reach of both end taps gets a tie along its top, in two
+    # halves either side of its gate strap, each strapped down to the bulk track.
+    set reach 19.0
+    if {$type eq "p"} {
+        foreach device $devices {
+            set name [lindex $device 0]
+            lassign $block(box_$name) x1 y1 x2 y2
+            if {max($x1, 0.62 + $reach) >= min($x2, $x - $reach)} continue
+            set gate_x [lindex $block(gate_$name) 0]
+            set strip_y [expr {$y2 + 0.3}]
+            foreach {left right} [list [expr {$x1 + 0.3}] [expr {$gate_x - 0.5}] \
+                    [expr {$gate_x + 0.5}] [expr {$x2 - 0.3}]] {
+                paint_box nsubdiff $left $strip_y $right [expr {$strip_y + 0.62}]
+                paint_box nsc [expr {$left + 0.15}] [expr {$strip_y + 0.15}] \
+                    [expr {$right - 0.15}] [expr {$strip_y + 0.47}]
+                paint_box m1 [expr {$left + 0.09}] [expr {$strip_y + 0.15}] \
+                    [expr {$right - 0.09}] [expr {$strip_y + 0.47}]
+                set pad_x [expr {($left + $right) / 2.0}]
+                via_pad via1 $pad_x [expr {$strip_y + 0.31}]
+                lappend block(pads) [list $bulk $pad_x [expr {$strip_y + 0.31}] down $index]
+            }
+            set height [expr {max($height, $strip_y + 0.62 - $y)}]
+        }
+    }
+
     foreach device $devices {
         set name [lindex $device 0]
         lassign $block(gate_$name) gate_x gate_y gate
@@ -312,5 +344,91 @@ row p VDD {
 }
 place_rows
 block_end {IN OUT VDD VSS}
+
+# comparator
+block_begin pledith_comparator
+# An even finger count is drawn source outside, as the schematic's junction areas have it.
+row n VSS {
+    {xbias_resistor sg13_lv_nmos 0.15 7.7 1 bias_source VDD VSS}
+    {xbias_wide sg13_lv_nmos 16 0.5 16 bias_source bias_n bias_p}
+    {xbias_diode sg13_lv_nmos 2 0.5 2 VSS bias_n bias_n}
+    {xstart_sense sg13_lv_nmos 4 0.5 1 startup bias_n VSS}
+    {xstart_kick sg13_lv_nmos 0.15 0.13 1 bias_p startup VSS}
+    {xrail_bias_feed_p sg13_lv_nmos 2 0.5 2 VSS bias_n rail_bias_p}
+    {xload_high_feed sg13_lv_nmos 2 0.5 2 VSS bias_n load_high_gate}
+    {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n}
+}
+row p VDD {
+    {xbias_mirror sg13_lv_pmos 1 2 2 VDD bias_p bias_n}
+    {xbias_load sg13_lv_pmos 1 2 2 VDD bias_p bias_p}
+    {xrail_bias_feed_n sg13_lv_pmos 1 2 2 VDD bias_p rail_bias_n}
+    {xload_low_feed sg13_lv_pmos 1 2 2 VDD bias_p load_low_gate}
+    {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p}
+    {xmiddle_high sg13_lv_pmos 0.5 0.5 1 middle middle VDD}
+}
+row p VDD {
+    {xstart_pullup sg13_lv_pmos 0.15 40 1 startup VSS VDD}
+    {xrail_high_follower sg13_lv_pmos 8 0.5 1 VSS middle rail_high}
+}
+row p middle {
+    {xmiddle_low sg13_lv_pmos 0.5 0.5 1 VSS VSS middle}
+}
+
+# first stage, its dither legs interleaved with the input units
+row n VSS {
+    {xrail_low_follower sg13_lv_nmos 1.7 0.5 1 VDD middle rail_low}
+    {xrail_sink sg13_lv_nmos 2.4 0.3 8 VSS rail_bias_n rail_low}
+    {xdown_source_switch sg13_lv_nmos 0.3 0.13 1 down_source down_enabled rail_low}
+    {xfirst_n_1 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
+    {xdown_leg_1 sg13_lv_nmos 0.53 1.2 1 down_middle IN down_source}
+    {xfirst_n_2 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
+    {xfirst_n_3 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
+    {xdown_leg_2 sg13_lv_nmos 0.53 1.2 1 down_drain IN down_middle}
+    {xfirst_n_4 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
+    {xdown_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first down_enabled down_drain}
+    {xup_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first DITHER_UP up_drain}
+    {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low}
+    {xsecond_n sg13_lv_nmos 0.45 0.25 3 second first load_low}
+    {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low}
+    {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS}
+}
+row p VDD {
+    {xrail_source sg13_lv_pmos 2.4 0.3 8 VDD rail_bias_p rail_high}
+    {xup_source_switch sg13_lv_pmos 0.3 0.13 1 up_source up_inverted rail_high}
+    {xfirst_p_1 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
+    {xup_leg_1 sg13_lv_pmos 0.7 0.5 1 up_middle IN up_source}
+    {xfirst_p_2 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
+    {xfirst_p_3 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
+    {xup_leg_2 sg13_lv_pmos 0.7 0.5 1 up_drain IN up_middle}
+    {xfirst_p_4 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
+    {xup_drain_switch_p sg13_lv_pmos 0.3 0.13 1 first up_inverted up_drain}
+    {xdown_drain_switch_p sg13_lv_pmos 0.3 0.13 1 first down_inverted down_drain}
+    {xload_p sg13_lv_pmos 0.3 0.25 1 first first load_high}
+    {xsecond_p sg13_lv_pmos 0.9 0.25 3 second first load_high}
+    {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
+}
+
+# dither control and output inverters
+row n VSS {
+    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS}
+    {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS}
+    {xup_drain_park sg13_lv_nmos 0.15 0.13 1 up_drain up_inverted VSS}
+    {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS}
+    {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS}
+    {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS}
+    {xout_n sg13_lv_nmos 0.3 0.13 1 OUT third VSS}
+}
+row p VDD {
+    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD}
+    {xdown_invert_p sg13_lv_pmos 0.3 0.13 1 down_inverted DITHER_DOWN VDD}
+    {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
+    {xdown_source_park sg13_lv_pmos 0.3 0.13 1 down_source down_enabled VDD}
+    {xdown_drain_park sg13_lv_pmos 0.3 0.13 1 down_drain down_enabled VDD}
+    {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD}
+    {xthird_p sg13_lv_pmos 0.3 0.2 1 third second VDD}
+    {xout_p sg13_lv_pmos 0.6 0.13 1 OUT third VDD}
+}
+place_rows
+block_end {IN OUT DITHER_UP DITHER_DOWN VDD VSS}
 
 quit -noprompt

@@ -95,31 +95,4 @@ xthird_n third second VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.05
 xout_p OUT third VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; drives the flip-flop input
 xout_n OUT third VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; drives the flip-flop input
 
-* wire loads
-cbias_n bias_n VSS 4.9f ; 23 gate fingers
-cbias_p bias_p VSS 1.9f ; 8 gate fingers
-cbias_source bias_source VSS 0.5f ; no gate
-cstartup startup VSS 0.5f ; 1 gate
-cmiddle middle VSS 2.1f ; 9 gate fingers
-crail_bias_n rail_bias_n VSS 2.3f ; 10 gate fingers
-crail_bias_p rail_bias_p VSS 2.3f ; 10 gate fingers
-crail_high rail_high VSS 0.5f ; no gate
-crail_low rail_low VSS 0.5f ; no gate
-cfirst first VSS 1.9f ; 8 gate fingers
-csecond second VSS 0.7f ; 2 gates
-cthird third VSS 0.7f ; 2 gates
-cup_inverted up_inverted VSS 1.1f ; 4 gates
-cup_source up_source VSS 0.5f ; no gate
-cup_middle up_middle VSS 0.5f ; no gate
-cup_drain up_drain VSS 0.5f ; no gate
-cdown_inverted down_inverted VSS 0.9f ; 3 gates
-cdown_enabled down_enabled VSS 1.1f ; 4 gates
-cdown_source down_source VSS 0.5f ; no gate
-cdown_middle down_middle VSS 0.5f ; no gate
-cdown_drain down_drain VSS 0.5f ; no gate
-cload_low_gate load_low_gate VSS 0.5f ; 1 gate
-cload_high_gate load_high_gate VSS 0.5f ; 1 gate
-cload_low load_low VSS 0.5f ; no gate
-cload_high load_high VSS 0.5f ; no gate
-
 .ends pledith_comparator
