@@ -197,6 +197,7 @@ proc block_begin {name} {
     set block(pads) {}
     set block(columns_fixed) {}
     set block(quiet) {}
+    set block(spaced) {}
     # only the first block can take over the empty cell Magic starts with
     if {"(UNNAMED)" in [cellname list allcells]} {cellname rename (UNNAMED) $name}
     load $name
@@ -310,14 +311,15 @@ proc place_row {index y} {
         set block(gate_$name) [list $gate_x $gate_y $gate]
     }
 
-    # A p device out of latch-up reach of both end taps gets a tie along its top, in two
-    # halves either side of its gate strap, each strapped down to the bulk track.
+    # A long p device out of latch-up reach of both end taps gets a tie along its top, in two
+    # halves either side of its gate strap, each strapped down to the bulk track. A short one
+    # out of reach is left to DRC (LU.a), because its row is too long.
     set reach 19.0
     if {$type eq "p"} {
         foreach device $devices {
             set name [lindex $device 0]
             lassign $block(box_$name) x1 y1 x2 y2
-            if {max($x1, 0.62 + $reach) >= min($x2, $x - $reach)} continue
+            if {$x2 - $x1 < 4.0 || max($x1, 0.62 + $reach) >= min($x2, $x - $reach)} continue
             set gate_x [lindex $block(gate_$name) 0]
             set strip_y [expr {$y2 + 0.3}]
             foreach {left right} [list [expr {$x1 + 0.3}] [expr {$gate_x - 0.5}] \
@@ -361,14 +363,14 @@ proc place_rows {} {
         foreach side {down up} {
             set nets [channel_nets $index $side]
 
-            # quiet nets next to the row, a free track away from the rest
+            # quiet nets next to the row, the first named nearest, a free track away from the rest
             set quiet {}
             foreach net $block(quiet) {
                 set at [lsearch -exact $nets $net]
                 if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
             }
             if {[llength $quiet] && [llength $nets]} {
-                if {$side eq "down"} {set nets [concat $nets {{}} $quiet]} else {set nets [concat $quiet {{}} $nets]}
+                if {$side eq "down"} {set nets [concat $nets {{}} [lreverse $quiet]]} else {set nets [concat $quiet {{}} $nets]}
             }
             if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
             foreach net $nets {
@@ -381,13 +383,14 @@ proc place_rows {} {
     set block(top) $y
 }
 
-# a metal4 column for every net in more than one channel, near the middle of its pads
+# a metal4 column for every net in more than one channel, near the middle of its pads, with an
+# empty slot either side of a spaced net
 proc assign_columns {} {
     global block pitch_column
     set taken {}
     foreach {net x y} $block(columns_fixed) {
         set block(column_$net) $x
-        lappend taken $x
+        lappend taken $x [expr {$net in $block(spaced)}]
     }
     set nets {}
     foreach pad $block(pads) {
@@ -395,9 +398,13 @@ proc assign_columns {} {
         lappend block(pads_$net) $x
         dict lappend channels $net ${index}_$side
     }
-    dict for {net list} $channels {
+    set order [concat [lmap net $block(spaced) {if {[dict exists $channels $net]} {set net} else continue}] \
+        [lmap net [dict keys $channels] {if {$net ni $block(spaced)} {set net} else continue}]]
+    foreach net $order {
+        set list [dict get $channels $net]
         if {[info exists block(column_$net)]} continue
         if {[llength [lsort -unique $list]] < 2} continue
+        set spaced [expr {$net in $block(spaced)}]
         set xs $block(pads_$net)
         set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set slot [expr {round($middle / $pitch_column)}]
@@ -405,14 +412,17 @@ proc assign_columns {} {
             foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
                 set x [expr {$candidate * $pitch_column}]
                 set free 1
-                foreach other $taken {if {abs($other - $x) < $pitch_column - 1e-6} {set free 0}}
+                foreach {other lonely} $taken {
+                    set clear [expr {($spaced || $lonely ? 2 : 1) * $pitch_column - 1e-6}]
+                    if {abs($other - $x) < $clear} {set free 0}
+                }
                 if {$free && $x > 0.3} break
                 set free 0
             }
             if {$free} break
         }
         set block(column_$net) $x
-        lappend taken $x
+        lappend taken $x $spaced
     }
 }
 
@@ -554,6 +564,11 @@ block_end {VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS}
 
 # comparator
 block_begin pledith_comparator
+# The first stage's output and the inverters are kept short, because every femtofarad on them
+# slows the decision. IN lies between nets that hold still while it floats, away from the
+# dither controls, and the columns of IN, first and second keep an empty slot either side.
+set block(quiet) {up_inverted first second third middle rail_bias_p IN rail_bias_n load_low_gate}
+set block(spaced) {IN first second}
 # An even finger count is drawn source outside, as the schematic's junction areas have it.
 row n VSS {
     {xbias_resistor sg13_lv_nmos 0.15 7.7 1 bias_source VDD VSS}
@@ -596,8 +611,9 @@ row n VSS {
     {xup_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first DITHER_UP up_drain}
     {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low}
     {xsecond_n sg13_lv_nmos 0.45 0.25 3 second first load_low}
-    {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low}
     {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS}
+    {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS}
+    {xout_n sg13_lv_nmos 0.3 0.13 1 OUT third VSS}
 }
 row p VDD {
     {xrail_source sg13_lv_pmos 2.4 0.3 8 VDD rail_bias_p rail_high}
@@ -612,18 +628,18 @@ row p VDD {
     {xdown_drain_switch_p sg13_lv_pmos 0.3 0.13 1 first down_inverted down_drain}
     {xload_p sg13_lv_pmos 0.3 0.25 1 first first load_high}
     {xsecond_p sg13_lv_pmos 0.9 0.25 3 second first load_high}
-    {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
+    {xthird_p sg13_lv_pmos 0.3 0.2 1 third second VDD}
+    {xout_p sg13_lv_pmos 0.6 0.13 1 OUT third VDD}
 }
 
-# dither control and output inverters
+# dither control and load followers
 row n VSS {
     {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS}
     {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS}
     {xup_drain_park sg13_lv_nmos 0.15 0.13 1 up_drain up_inverted VSS}
     {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS}
     {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS}
-    {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS}
-    {xout_n sg13_lv_nmos 0.3 0.13 1 OUT third VSS}
+    {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low}
 }
 row p VDD {
     {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD}
@@ -632,8 +648,7 @@ row p VDD {
     {xdown_source_park sg13_lv_pmos 0.3 0.13 1 down_source down_enabled VDD}
     {xdown_drain_park sg13_lv_pmos 0.3 0.13 1 down_drain down_enabled VDD}
     {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD}
-    {xthird_p sg13_lv_pmos 0.3 0.2 1 third second VDD}
-    {xout_p sg13_lv_pmos 0.6 0.13 1 OUT third VDD}
+    {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
 }
 place_rows
 capacitor xmiddle_cap 20 6 middle VSS
