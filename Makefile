@@ -40,6 +40,10 @@ build/layout/pledith_amplifier.gds build/layout/pledith_comparator.gds &: layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pledith_core.tcl </dev/null >magic.log 2>&1 \
 		|| { tail -20 magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log; then grep '^Error' build/layout/magic.log; exit 1; fi
+	@for cell in pledith_amplifier pledith_switched_caps pledith_comparator; do \
+		[ -s build/layout/$$cell.gds ] || { echo "Error: the layout script wrote no $$cell.gds" >&2; exit 1; }; \
+	done
 	klayout -zz -rd files="$$(echo build/layout/*.gds)" -r layout/extblock.py
 
 test: setup control layout

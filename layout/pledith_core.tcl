@@ -198,15 +198,17 @@ proc block_begin {name} {
     set block(columns_fixed) {}
     set block(quiet) {}
     set block(spaced) {}
+    set block(near) {}
     # only the first block can take over the empty cell Magic starts with
     if {"(UNNAMED)" in [cellname list allcells]} {cellname rename (UNNAMED) $name}
     load $name
     box values 0 0 0 0
 }
 
-proc row {type bulk devices {start 0}} {
+# a flipped row has its gates strapped down and its sources, drains and taps up
+proc row {type bulk devices {start 0} {flip 0}} {
     global block
-    lappend block(rows) [list $type $bulk $devices $start]
+    lappend block(rows) [list $type $bulk $devices $start $flip]
 }
 
 proc channel_nets {index side} {
@@ -215,26 +217,33 @@ proc channel_nets {index side} {
         lassign $devices name w l segments end_a end_b
         return [expr {$side eq "down" ? [list $bulk] : [list $end_a $end_b]}]
     }
-    set nets [expr {$side eq "down" ? [list $bulk] : {}}]
+    set flip [lindex $::block(rows) $index 4]
+    set diffusions [expr {$side eq ($flip ? "up" : "down")}]
+    set nets [expr {$diffusions ? [list $bulk] : {}}]
     foreach device $devices {
         lassign $device name model w l nf drain gate source
-        set these [expr {$side eq "down" ? [list $drain $source] : [list $gate]}]
+        set these [expr {$diffusions ? [list $drain $source] : [list $gate]}]
         foreach net $these {if {$net ni $nets} {lappend nets $net}}
     }
     return $nets
 }
 
-proc tap {type net x y height} {
+proc tap {type net x y height {flip 0}} {
     global block
     if {$type eq "n"} {set diffusion psubdiff; set contact psc} else {set diffusion nsubdiff; set contact nsc}
     paint_box $diffusion $x $y [expr {$x + 0.62}] [expr {$y + $height}]
     paint_box $contact [expr {$x + 0.15}] [expr {$y + 0.15}] [expr {$x + 0.47}] [expr {$y + $height - 0.15}]
     paint_box m1 [expr {$x + 0.15}] [expr {$y + 0.09}] [expr {$x + 0.47}] [expr {$y + $height - 0.09}]
     set center_x [expr {$x + 0.31}]
-    set via_y [expr {$y - 0.3}]
-    paint_box m1 [expr {$center_x - 0.1}] [expr {$via_y - 0.15}] [expr {$center_x + 0.1}] [expr {$y + 0.3}]
+    if {$flip} {
+        set via_y [expr {$y + $height + 0.3}]
+        paint_box m1 [expr {$center_x - 0.1}] [expr {$y + $height - 0.3}] [expr {$center_x + 0.1}] [expr {$via_y + 0.15}]
+    } else {
+        set via_y [expr {$y - 0.3}]
+        paint_box m1 [expr {$center_x - 0.1}] [expr {$via_y - 0.15}] [expr {$center_x + 0.1}] [expr {$y + 0.3}]
+    }
     via_pad via1 $center_x $via_y
-    lappend block(pads) [list $net $center_x $via_y down $block(current_row)]
+    lappend block(pads) [list $net $center_x $via_y [expr {$flip ? "up" : "down"}] $block(current_row)]
     return [expr {$x + 0.62}]
 }
 
@@ -269,8 +278,9 @@ proc place_resistor {index y} {
 # place one row with its bottom edge at y and return its top edge
 proc place_row {index y} {
     global block device_gap
-    lassign [lindex $block(rows) $index] type bulk devices start
+    lassign [lindex $block(rows) $index] type bulk devices start flip
     if {$type eq "r"} {return [place_resistor $index $y]}
+    set contacts {}
     set block(current_row) $index
     set height 0.9
     set x [expr {$start + 0.62 + $device_gap}]
@@ -280,16 +290,16 @@ proc place_row {index y} {
         # The generator's gate bar reaches over the source and drain, and comes too close to
         # the dogbone contacts of a narrow finger on metal1, so a narrow single finger has none.
         set finger [expr {double($w) / $nf}]
-        set joined [expr {$nf > 1 || $finger >= 0.3}]
-        magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard 0 botc 0 \
-            conn_gates $joined viagate 0 viasrc 0 viadrn 0
+        set joined [expr {$nf > 1}]
+        magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard 0 \
+            topc [expr {!$flip}] botc $flip conn_gates $joined viagate 0 viasrc 0 viadrn 0
         select cell $name
         lassign [box values] x1 y1 x2 y2
         set block(box_$name) [list $x1 $y1 $x2 $y2]
         set height [expr {max($height, $y2 - $y1)}]
         set x [expr {$x2 + $device_gap}]
 
-        # diffusions alternate from the left, drain first, each brought below the device on metal1
+        # diffusions alternate from the left, drain first
         if {$nf == 1} {
             lassign [label_point $name/D] first_x contact_y
             set pitch [expr {[lindex [label_point $name/S] 0] - $first_x}]
@@ -297,16 +307,12 @@ proc place_row {index y} {
             lassign [label_point $name/D0] first_x contact_y
             set pitch [expr {[lindex [label_point $name/S1] 0] - $first_x}]
         }
-        set via_y [expr {$y - 0.3}]
         for {set i 0} {$i <= $nf} {incr i} {
             set net [expr {$i % 2 == 0 ? $drain : $source}]
-            set contact_x [expr {$first_x + $i * $pitch}]
-            paint_box m1 [expr {$contact_x - 0.1}] [expr {$via_y - 0.15}] [expr {$contact_x + 0.1}] $contact_y
-            via_pad via1 $contact_x $via_y
-            lappend block(pads) [list $net $contact_x $via_y down $index]
+            lappend contacts $net [expr {$first_x + $i * $pitch}] $contact_y
         }
 
-        # the gate fingers are joined on metal1 above the device
+        # the gate fingers are joined on metal1 beyond the device
         lassign [label_point $name/[expr {$nf == 1 ? "G" : "G"}]] gate_x gate_y
         set block(gate_$name) [list $gate_x $gate_y $gate]
     }
@@ -315,7 +321,7 @@ proc place_row {index y} {
     # halves either side of its gate strap, each strapped down to the bulk track. A short one
     # out of reach is left to DRC (LU.a), because its row is too long.
     set reach 19.0
-    if {$type eq "p"} {
+    if {$type eq "p" && !$flip} {
         foreach device $devices {
             set name [lindex $device 0]
             lassign $block(box_$name) x1 y1 x2 y2
@@ -337,17 +343,28 @@ proc place_row {index y} {
         }
     }
 
+    # each diffusion and gate brought out of the row on metal1
+    set below [expr {$y - 0.3}]
+    set above [expr {$y + $height + 0.3}]
+    set diffusion_y [expr {$flip ? $above : $below}]
+    set gate_via_y [expr {$flip ? $below : $above}]
+    foreach {net contact_x contact_y} $contacts {
+        paint_box m1 [expr {$contact_x - 0.1}] [expr {$flip ? $contact_y : $diffusion_y - 0.15}] \
+            [expr {$contact_x + 0.1}] [expr {$flip ? $diffusion_y + 0.15 : $contact_y}]
+        via_pad via1 $contact_x $diffusion_y
+        lappend block(pads) [list $net $contact_x $diffusion_y [expr {$flip ? "up" : "down"}] $index]
+    }
     foreach device $devices {
         set name [lindex $device 0]
         lassign $block(gate_$name) gate_x gate_y gate
-        set via_y [expr {$y + $height + 0.3}]
-        paint_box m1 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] [expr {$via_y + 0.15}]
-        via_pad via1 $gate_x $via_y
-        lappend block(pads) [list $gate $gate_x $via_y up $index]
+        paint_box m1 [expr {$gate_x - 0.1}] [expr {$flip ? $gate_via_y - 0.15 : $gate_y}] \
+            [expr {$gate_x + 0.1}] [expr {$flip ? $gate_y : $gate_via_y + 0.15}]
+        via_pad via1 $gate_x $gate_via_y
+        lappend block(pads) [list $gate $gate_x $gate_via_y [expr {$flip ? "down" : "up"}] $index]
     }
     set x [expr {$x - $device_gap}]
-    tap $type $bulk $start $y $height
-    set x [tap $type $bulk [expr {$x + $device_gap}] $y $height]
+    tap $type $bulk $start $y $height $flip
+    set x [tap $type $bulk [expr {$x + $device_gap}] $y $height $flip]
     if {$type eq "p"} {
         paint_box nwell [expr {$start - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + $height + 0.31}]
     }
@@ -369,10 +386,22 @@ proc place_rows {} {
                 set at [lsearch -exact $nets $net]
                 if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
             }
-            if {[llength $quiet] && [llength $nets]} {
+
+            # near nets take the tracks next to the row, so their straps are short
+            foreach net [lreverse $block(near)] {
+                set at [lsearch -exact $nets $net]
+                if {$at < 0} continue
+                set nets [lreplace $nets $at $at]
+                if {$side eq "down"} {lappend nets $net} else {set nets [linsert $nets 0 $net]}
+            }
+            if {[llength $quiet]} {
                 set spaced {}
                 foreach net $quiet {lappend spaced $net {}}
-                if {$side eq "down"} {set nets [concat $nets [lreverse $spaced]]} else {set nets [concat $spaced $nets]}
+                # On the diffusion side of a flipped row they go farthest instead, next to what
+                # lies beyond, so their columns cross no other track.
+                set far [expr {[lindex $block(rows) $index 4] && $side eq "up"}]
+                if {$side eq "down" || $far} {set spaced [lreverse $spaced]}
+                if {$side eq "down" || $far} {set nets [concat $nets $spaced]} else {set nets [concat $spaced $nets]}
             }
             if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
             foreach net $nets {
@@ -532,6 +561,15 @@ block_begin pledith_switched_caps
 # so does F, which floats in phase 1 while the transfer switch's base falls.
 set block(quiet) {X F autozero_gate transfer_gate autozero_boost transfer_boost}
 set block(spaced) $block(quiet)
+set block(near) {OUT}
+
+# the switches of X and F stand alone in the top row, under their pads of the capacitor array
+row p VDD {
+    {xmhigh sg13_lv_pmos 1 0.13 1 plate FB_HIGH_B VDD}
+    {xmsample_p sg13_lv_pmos 2 0.13 1 plate P1DB VSAMPLE}
+    {xmautozero_park sg13_lv_pmos 0.3 0.13 1 autozero_hold P1 VDD}
+    {xmtransfer_park sg13_lv_pmos 0.3 0.13 1 transfer_hold P2 VDD}
+}
 row n VSS {
     {xmlow sg13_lv_nmos 0.5 0.13 1 plate FB_LOW VSS}
     {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
@@ -540,36 +578,32 @@ row n VSS {
     {xmautozero_off sg13_lv_nmos 0.3 0.13 1 autozero_mid P1B VSS}
     {xmautozero_guard sg13_lv_nmos 0.3 0.13 1 autozero_gate VDD autozero_mid}
     {xmautozero_follow sg13_lv_nmos 0.3 0.13 1 autozero_base autozero_gate OUT}
-    {xmautozero sg13_lv_nmos 0.45 0.13 1 X autozero_gate OUT}
-    {xmtransfer sg13_lv_nmos 0.55 0.13 1 F transfer_gate OUT}
     {xmtransfer_follow sg13_lv_nmos 0.3 0.13 1 transfer_base transfer_gate OUT}
     {xmtransfer_guard sg13_lv_nmos 0.3 0.13 1 transfer_gate VDD transfer_mid}
     {xmtransfer_off sg13_lv_nmos 0.3 0.13 1 transfer_mid P2B VSS}
     {xmtransfer_release sg13_lv_nmos 0.15 0.13 1 transfer_hold P2 transfer_base}
     {xmtransfer_reset sg13_lv_nmos 0.3 0.13 1 transfer_base P1 VSS}
 }
-# the bootstrap devices sit in wells on their boost nodes, each above its own switch
+# the bootstrap devices sit in wells on their boost nodes
 row p autozero_boost {
     {xmautozero_charge sg13_lv_pmos 0.3 0.13 1 autozero_boost autozero_gate VDD}
     {xmautozero_lift sg13_lv_pmos 0.3 0.13 1 autozero_gate autozero_hold autozero_boost}
-} 4
+} 8
 row p transfer_boost {
     {xmtransfer_lift sg13_lv_pmos 0.3 0.13 1 transfer_gate transfer_hold transfer_boost}
     {xmtransfer_charge sg13_lv_pmos 0.3 0.13 1 transfer_boost transfer_gate VDD}
-} 10
-row p VDD {
-    {xmhigh sg13_lv_pmos 1 0.13 1 plate FB_HIGH_B VDD}
-    {xmsample_p sg13_lv_pmos 2 0.13 1 plate P1DB VSAMPLE}
-    {xmautozero_park sg13_lv_pmos 0.3 0.13 1 autozero_hold P1 VDD}
-    {xmtransfer_park sg13_lv_pmos 0.3 0.13 1 transfer_hold P2 VDD}
-}
+} 13
+row n VSS {
+    {xmautozero sg13_lv_nmos 0.45 0.13 1 OUT autozero_gate X}
+    {xmtransfer sg13_lv_nmos 0.55 0.13 1 F transfer_gate OUT}
+} 11 1
 place_rows
-capacitor_bank 0
+capacitor_bank -3
 
 # bootstrap capacitors beside their rows, at either side
-set right [lindex $block(row_0) 2]
-capacitor xcb_autozero -8 5.5 autozero_boost autozero_base [expr {[lindex $block(row_1) 0] + 1.0}]
-capacitor xcb_transfer [expr {$right + 1.5}] 5.5 transfer_boost transfer_base [expr {[lindex $block(row_2) 0] + 1.0}]
+set right [lindex $block(row_1) 2]
+capacitor xcb_autozero -9 5.5 autozero_boost autozero_base [expr {[lindex $block(row_2) 0] + 1.0}]
+capacitor xcb_transfer [expr {$right + 1.5}] 5.5 transfer_boost transfer_base [expr {[lindex $block(row_3) 0] + 1.0}]
 block_end {VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS}
 
 # comparator
