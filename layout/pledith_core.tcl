@@ -559,20 +559,17 @@ block_begin pledith_switched_caps
 # Every femtofarad on a boosted gate or boost node is charge shared with its 47 fF bootstrap
 # capacitor, which costs the switch its overdrive at ss_1v08_m20c, so those keep theirs too, and
 # so does F, which floats in phase 1 while the transfer switch's base falls.
-set block(quiet) {X F autozero_gate transfer_gate autozero_boost transfer_boost}
-set block(spaced) $block(quiet)
+set block(quiet) {X F plate autozero_gate transfer_gate autozero_boost transfer_boost}
+set block(spaced) [concat $block(quiet) {P1 P1B P1D P1DB P2 P2B}]
 set block(near) {OUT}
 
-# the switches of X and F stand alone in the top row, under their pads of the capacitor array
+# the bootstrap devices below, the switches of the plate, X and F in the two top rows, which
+# are flipped to face the capacitor array above them
 row p VDD {
-    {xmhigh sg13_lv_pmos 1 0.13 1 plate FB_HIGH_B VDD}
-    {xmsample_p sg13_lv_pmos 2 0.13 1 plate P1DB VSAMPLE}
     {xmautozero_park sg13_lv_pmos 0.3 0.13 1 autozero_hold P1 VDD}
     {xmtransfer_park sg13_lv_pmos 0.3 0.13 1 transfer_hold P2 VDD}
-}
+} 6
 row n VSS {
-    {xmlow sg13_lv_nmos 0.5 0.13 1 plate FB_LOW VSS}
-    {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
     {xmautozero_reset sg13_lv_nmos 0.3 0.13 1 autozero_base P2 VSS}
     {xmautozero_release sg13_lv_nmos 0.15 0.13 1 autozero_hold P1 autozero_base}
     {xmautozero_off sg13_lv_nmos 0.3 0.13 1 autozero_mid P1B VSS}
@@ -593,12 +590,18 @@ row p transfer_boost {
     {xmtransfer_lift sg13_lv_pmos 0.3 0.13 1 transfer_gate transfer_hold transfer_boost}
     {xmtransfer_charge sg13_lv_pmos 0.3 0.13 1 transfer_boost transfer_gate VDD}
 } 13
+row p VDD {
+    {xmhigh sg13_lv_pmos 1 0.13 1 plate FB_HIGH_B VDD}
+    {xmsample_p sg13_lv_pmos 2 0.13 1 plate P1DB VSAMPLE}
+} 4 1
 row n VSS {
+    {xmlow sg13_lv_nmos 0.5 0.13 1 VSS FB_LOW plate}
+    {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
     {xmautozero sg13_lv_nmos 0.45 0.13 1 OUT autozero_gate X}
     {xmtransfer sg13_lv_nmos 0.55 0.13 1 F transfer_gate OUT}
-} 11 1
+} 4 1
 place_rows
-capacitor_bank -3
+capacitor_bank -7
 
 # bootstrap capacitors beside their rows, at either side
 set right [lindex $block(row_1) 2]
