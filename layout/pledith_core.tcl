@@ -559,9 +559,9 @@ block_begin pledith_switched_caps
 # Every femtofarad on a boosted gate or boost node is charge shared with its 47 fF bootstrap
 # capacitor, which costs the switch its overdrive at ss_1v08_m20c, so those keep theirs too, and
 # so does F, which floats in phase 1 while the transfer switch's base falls.
-set block(quiet) {X F plate autozero_gate transfer_gate autozero_boost transfer_boost}
+set block(quiet) {X F plate autozero_gate transfer_gate autozero_boost transfer_boost OUT}
 set block(spaced) [concat $block(quiet) {P1 P1B P1D P1DB P2 P2B}]
-set block(near) {OUT}
+set block(near) {}
 
 # the bootstrap devices below, the switches of the plate, X and F in the two top rows, which
 # are flipped to face the capacitor array above them
@@ -598,15 +598,15 @@ row n VSS {
     {xmlow sg13_lv_nmos 0.5 0.13 1 VSS FB_LOW plate}
     {xmsample_n sg13_lv_nmos 1 0.13 1 plate P1D VSAMPLE}
     {xmautozero sg13_lv_nmos 0.45 0.13 1 OUT autozero_gate X}
-    {xmtransfer sg13_lv_nmos 0.55 0.13 1 F transfer_gate OUT}
+    {xmtransfer sg13_lv_nmos 0.8 0.13 1 F transfer_gate OUT}
 } 4 1
 place_rows
 capacitor_bank -7
 
 # bootstrap capacitors beside their rows, at either side
 set right [lindex $block(row_1) 2]
-capacitor xcb_autozero -9 5.5 autozero_boost autozero_base [expr {[lindex $block(row_2) 0] + 1.0}]
-capacitor xcb_transfer [expr {$right + 1.5}] 5.5 transfer_boost transfer_base [expr {[lindex $block(row_3) 0] + 1.0}]
+capacitor xcb_autozero -11 7.5 autozero_boost autozero_base [expr {[lindex $block(row_2) 0] + 1.0}]
+capacitor xcb_transfer [expr {$right + 1.5}] 7.5 transfer_boost transfer_base [expr {[lindex $block(row_3) 0] + 1.0}]
 block_end {VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS}
 
 # comparator

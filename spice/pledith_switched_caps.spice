@@ -28,7 +28,7 @@ xmlow plate FB_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * gate formed a latch inside the boost domain, which ngspice's Newton iterations could run away
 * with (design failure note 'Newton runaway in the bootstrap keeper').
 * 47 fF, large against the gate parasitics, so the boost follows OUT closely
-xcb_autozero autozero_boost autozero_base cap_cmim w=5.5u l=5.5u
+xcb_autozero autozero_boost autozero_base cap_cmim w=7.5u l=7.5u
 * minimum devices, none carries more than the gate charge
 xmautozero_charge autozero_boost autozero_gate VDD autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmautozero_reset autozero_base P2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -48,7 +48,7 @@ xmautozero X autozero_gate OUT VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 as=0.153p a
 * charge that moves with the state, which leaked state at every corner and most at ss, where it
 * sits at its threshold. The F-side charge of this switch is held against the X-side charge of
 * the auto-zero switch instead, by its width (design failure note 'Transfer dummy on the state').
-xcb_transfer transfer_boost transfer_base cap_cmim w=5.5u l=5.5u
+xcb_transfer transfer_boost transfer_base cap_cmim w=7.5u l=7.5u
 xmtransfer_charge transfer_boost transfer_gate VDD transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_reset transfer_base P1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_lift transfer_gate transfer_hold transfer_boost transfer_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -57,6 +57,6 @@ xmtransfer_release transfer_hold P2 transfer_base VSS sg13_lv_nmos w=0.15u l=0.1
 xmtransfer_follow transfer_base transfer_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_guard transfer_gate VDD transfer_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_off transfer_mid P2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.55u l=0.13u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u  $ F-side charge against the auto-zero switch
+xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ F-side charge against the auto-zero switch
 
 .ends pledith_switched_caps
