@@ -27,7 +27,8 @@ xmlow plate FB_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * The lift device's gate is driven by clocked devices alone. A keeper controlled by the switch
 * gate formed a latch inside the boost domain, which ngspice's Newton iterations could run away
 * with (design failure note 'Newton runaway in the bootstrap keeper').
-* 47 fF, large against the gate parasitics, so the boost follows OUT closely
+* 86 fF against about 10 fF of drawn wiring on the boost and gate nodes, so the boost still
+* reaches about 0.85 VDD at ss_1v08_m20c
 xcb_autozero autozero_boost autozero_base cap_cmim w=7.5u l=7.5u
 * minimum devices, none carries more than the gate charge
 xmautozero_charge autozero_boost autozero_gate VDD autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -57,6 +58,6 @@ xmtransfer_release transfer_hold P2 transfer_base VSS sg13_lv_nmos w=0.15u l=0.1
 xmtransfer_follow transfer_base transfer_gate OUT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_guard transfer_gate VDD transfer_mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmtransfer_off transfer_mid P2B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ F-side charge against the auto-zero switch
+xmtransfer F transfer_gate OUT VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  $ F-side charge against the auto-zero switch, set on the extracted nodes
 
 .ends pledith_switched_caps
