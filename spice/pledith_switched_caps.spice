@@ -27,8 +27,8 @@ xmlow plate FB_LOW VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * The lift device's gate is driven by clocked devices alone. A keeper controlled by the switch
 * gate formed a latch inside the boost domain, which ngspice's Newton iterations could run away
 * with (design failure note 'Newton runaway in the bootstrap keeper').
-* 86 fF against about 10 fF of drawn wiring on the boost and gate nodes, so the boost still
-* reaches about 0.85 VDD at ss_1v08_m20c
+* about 90 fF, large against the 10 fF of drawn wiring that the boost and gate nodes share it
+* with, which at 47 fF left the switches too weak to settle at ss_1v08_m20c
 xcb_autozero autozero_boost autozero_base cap_cmim w=7.5u l=7.5u
 * minimum devices, none carries more than the gate charge
 xmautozero_charge autozero_boost autozero_gate VDD autozero_boost sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
