@@ -166,7 +166,8 @@ let counted = 256
 let count_start = first + settle
 let stop = (count_start + counted) * period + 1e-9
 save v(vdd) v(bit) v(xdut.f) v(xdut.p2) i(vdd)
-tran $&step $&stop 0 2n
+* a 1 ns step limit: with 2 ns the extracted core at ss_1v08_m20c stopped with 'timestep too small'
+tran $&step $&stop 0 1n
 rusage trantime traniter tranpoints
 if time[length(time) - 1] lt stop - 1e-12
   echo "error: the modulator run stopped before its end"
