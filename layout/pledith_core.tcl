@@ -528,8 +528,8 @@ proc block_end {ports} {
 
 # amplifier
 block_begin pledith_amplifier
-# the 20 kohm miller zero, 40 um of rppd in four segments
-row r VSS {xrz 0.5 10 4 first comp}
+# the 16 kohm miller zero, 32 um of rppd in four segments
+row r VSS {xrz 0.5 8 4 first comp}
 row n VSS {
     {xm1n sg13_lv_nmos 0.48 0.5 1 pmirror IN VSS}
     {xmnc sg13_lv_nmos 1.52 0.25 1 nmirror nmirror ndiode}
@@ -549,7 +549,7 @@ row p VDD {
     {xm2pt sg13_lv_pmos 12 0.2 4 OUT first outp}
 }
 place_rows
-capacitor xcc 6 4.6 OUT comp
+capacitor xcc 6 5.2 OUT comp
 block_end {IN OUT VDD VSS}
 
 # switched capacitors

@@ -31,9 +31,11 @@ xm2p outp first VDD VDD sg13_lv_pmos w=4u l=0.35u ng=2 as=1.36p ad=0.76p ps=9.36
 xm2pt OUT first outp VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * miller compensation
-* The 20 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero sits
-* in the left half-plane and adds phase near the crossover.
-xrz first comp VSS rppd w=0.5u l=40u b=0
-xcc OUT comp cap_cmim w=4.6u l=4.6u
+* The 16 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero sits
+* in the left half-plane and adds phase near the crossover. The capacitor and resistor are set on
+* the extracted amplifier and switches, whose wiring on OUT and the mirror nodes took about 14 deg
+* of margin from the values that suited the schematic's wire loads (4.6 um and 20 kohm).
+xrz first comp VSS rppd w=0.5u l=32u b=0
+xcc OUT comp cap_cmim w=5.2u l=5.2u
 
 .ends pledith_amplifier
