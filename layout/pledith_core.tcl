@@ -188,7 +188,10 @@ proc mim_capacitor {name x y size top bottom} {
 }
 
 # a block is described row by row, bottom first
-# row: {type bulk {name model w l nf drain gate source} ...}
+# row: {type bulk {name model w l nf drain gate source ?options?} ...}
+# Options: flip brings the diffusions up and the gate down, with the device against the row's
+# top; diode joins the drain to the gate contact on metal1; at X starts the device at x = X or
+# further right. An entry {tap} is a substrate or well tie within the row.
 proc block_begin {name} {
     global block
     array unset block
@@ -198,6 +201,7 @@ proc block_begin {name} {
     set block(columns_fixed) {}
     set block(quiet) {}
     set block(spaced) {}
+    set block(shared) {}
     # only the first block can take over the empty cell Magic starts with
     if {"(UNNAMED)" in [cellname list allcells]} {cellname rename (UNNAMED) $name}
     load $name
@@ -217,8 +221,10 @@ proc channel_nets {index side} {
     }
     set nets [expr {$side eq "down" ? [list $bulk] : {}}]
     foreach device $devices {
-        lassign $device name model w l nf drain gate source
-        set these [expr {$side eq "down" ? [list $drain $source] : [list $gate]}]
+        lassign $device name model w l nf drain gate source options
+        if {$name eq "tap"} continue
+        set diffusions [expr {"diode" in $options ? [list $source] : [list $drain $source]}]
+        set these [expr {($side eq "down") != ("flip" in $options) ? $diffusions : [list $gate]}]
         foreach net $these {if {$net ni $nets} {lappend nets $net}}
     }
     return $nets
@@ -266,6 +272,37 @@ proc place_resistor {index y} {
     return [expr {$y + $y2 - $y1}]
 }
 
+# diffusions alternate from the left, drain first, each brought on metal1 to a via at via_y
+proc device_straps {device via_y side index} {
+    global block
+    lassign $device name model w l nf drain gate source options
+    if {$nf == 1} {
+        lassign [label_point $name/D] first_x contact_y
+        set pitch [expr {[lindex [label_point $name/S] 0] - $first_x}]
+    } else {
+        lassign [label_point $name/D0] first_x contact_y
+        set pitch [expr {[lindex [label_point $name/S1] 0] - $first_x}]
+    }
+    lassign [label_point $name/G] gate_x gate_y
+    set block(gate_$name) [list $gate_x $gate_y $gate]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 == 0 ? $drain : $source}]
+        set contact_x [expr {$first_x + $i * $pitch}]
+        if {$i % 2 == 0 && "diode" in $options} {
+            # the drain goes along the finger to the gate contact, past the end of the channel
+            paint_box m1 [expr {$contact_x - 0.08}] [expr {min($contact_y, $gate_y) - 0.1}] \
+                [expr {$contact_x + 0.08}] [expr {max($contact_y, $gate_y) + 0.1}]
+            paint_box m1 [expr {min($contact_x, $gate_x) - 0.08}] [expr {$gate_y - 0.1}] \
+                [expr {max($contact_x, $gate_x)}] [expr {$gate_y + 0.1}]
+            continue
+        }
+        paint_box m1 [expr {$contact_x - 0.1}] [expr {min($via_y, $contact_y) - ($side eq "down" ? 0.15 : 0)}] \
+            [expr {$contact_x + 0.1}] [expr {max($via_y, $contact_y) + ($side eq "up" ? 0.15 : 0)}]
+        via_pad via1 $contact_x $via_y
+        lappend block(pads) [list $net $contact_x $via_y $side $index]
+    }
+}
+
 # place one row with its bottom edge at y and return its top edge
 proc place_row {index y} {
     global block device_gap
@@ -273,42 +310,51 @@ proc place_row {index y} {
     if {$type eq "r"} {return [place_resistor $index $y]}
     set block(current_row) $index
     set height 0.9
-    set x [expr {0.62 + $device_gap}]
+    # a block may space its devices closer by row type; the box of a p device holds its well
+    set gap [expr {[info exists block(gap_$type)] ? $block(gap_$type) : $device_gap}]
+    set x [expr {0.62 + $gap}]
+    set flipped {}
+    set ties {}
     foreach device $devices {
-        lassign $device name model w l nf drain gate source
+        lassign $device name model w l nf drain gate source options
+        if {$name eq "tap"} {
+            lappend ties $x
+            set x [expr {$x + 0.62 + $gap}]
+            continue
+        }
+        set flip [expr {"flip" in $options}]
+        set at [lsearch -exact $options at]
+        if {$at >= 0} {set x [expr {max($x, [lindex $options $at+1])}]}
         box values [um $x] [um $y] [um $x] [um $y]
         # The generator's gate bar reaches over the source and drain, and comes too close to
         # the dogbone contacts of a narrow finger on metal1, so a narrow single finger has none.
         set finger [expr {double($w) / $nf}]
         set joined [expr {$nf > 1 || $finger >= 0.3}]
-        magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard 0 botc 0 \
+        magic::gencell sg13g2::$model $name w $finger l $l nf $nf guard 0 topc [expr {!$flip}] botc $flip \
             conn_gates $joined viagate 0 viasrc 0 viadrn 0
         select cell $name
         lassign [box values] x1 y1 x2 y2
         set block(box_$name) [list $x1 $y1 $x2 $y2]
         set height [expr {max($height, $y2 - $y1)}]
-        set x [expr {$x2 + $device_gap}]
-
-        # diffusions alternate from the left, drain first, each brought below the device on metal1
-        if {$nf == 1} {
-            lassign [label_point $name/D] first_x contact_y
-            set pitch [expr {[lindex [label_point $name/S] 0] - $first_x}]
+        set x [expr {$x2 + $gap}]
+        if {$flip} {
+            lappend flipped $device
         } else {
-            lassign [label_point $name/D0] first_x contact_y
-            set pitch [expr {[lindex [label_point $name/S1] 0] - $first_x}]
+            device_straps $device [expr {$y - 0.3}] down $index
         }
-        set via_y [expr {$y - 0.3}]
-        for {set i 0} {$i <= $nf} {incr i} {
-            set net [expr {$i % 2 == 0 ? $drain : $source}]
-            set contact_x [expr {$first_x + $i * $pitch}]
-            paint_box m1 [expr {$contact_x - 0.1}] [expr {$via_y - 0.15}] [expr {$contact_x + 0.1}] $contact_y
-            via_pad via1 $contact_x $via_y
-            lappend block(pads) [list $net $contact_x $via_y down $index]
-        }
+    }
 
-        # the gate fingers are joined on metal1 above the device
-        lassign [label_point $name/[expr {$nf == 1 ? "G" : "G"}]] gate_x gate_y
-        set block(gate_$name) [list $gate_x $gate_y $gate]
+    foreach tie $ties {tap $type $bulk $tie $y $height}
+    set devices [lmap device $devices {if {[lindex $device 0] eq "tap"} continue else {set device}}]
+
+    # flipped devices stand against the row's top, their diffusions strapped up
+    foreach device $flipped {
+        set name [lindex $device 0]
+        lassign $block(box_$name) x1 y1 x2 y2
+        select cell $name
+        move [um 0] [um [expr {$y + $height - $y2}]]
+        set block(box_$name) [list $x1 [expr {$y + $height - $y2 + $y1}] $x2 [expr {$y + $height}]]
+        device_straps $device [expr {$y + $height + 0.3}] up $index
     }
 
     # A long p device out of latch-up reach of both end taps gets a tie along its top, in two
@@ -340,19 +386,43 @@ proc place_row {index y} {
     foreach device $devices {
         set name [lindex $device 0]
         lassign $block(gate_$name) gate_x gate_y gate
+        if {"flip" in [lindex $device 8]} {
+            set via_y [expr {$y - 0.3}]
+            paint_box m1 [expr {$gate_x - 0.1}] [expr {$via_y - 0.15}] [expr {$gate_x + 0.1}] $gate_y
+            via_pad via1 $gate_x $via_y
+            lappend block(pads) [list $gate $gate_x $via_y down $index]
+            continue
+        }
         set via_y [expr {$y + $height + 0.3}]
         paint_box m1 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] [expr {$via_y + 0.15}]
         via_pad via1 $gate_x $via_y
         lappend block(pads) [list $gate $gate_x $via_y up $index]
     }
-    set x [expr {$x - $device_gap}]
+    set x [expr {$x - $gap}]
     tap $type $bulk 0 $y $height
-    set x [tap $type $bulk [expr {$x + $device_gap}] $y $height]
+    set x [tap $type $bulk [expr {$x + $gap}] $y $height]
     if {$type eq "p"} {
         paint_box nwell -0.31 [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + $height + 0.31}]
     }
     set block(row_$index) [list $y [expr {$y + $height}] $x]
     return [expr {$y + $height}]
+}
+
+# An explicit order of a channel side runs from the row outward. Each entry is a net, a list of
+# nets that share a track, or {} for a free track; nets the order leaves out go outermost.
+# A net in block(shared) that the row below has on its upper side takes that track. Nets in
+# block(level_INDEX_SIDE) have their track on the row's own vias, with no straps.
+proc channel_order {index side nets} {
+    global block
+    set order {}
+    foreach entry $block(order_${index}_$side) {
+        set group [lmap net $entry {if {$net in $nets} {set net} else continue}]
+        if {$entry eq ""} {lappend order {}} elseif {[llength $group]} {lappend order $group}
+    }
+    foreach net $nets {
+        if {$net ni [concat {*}$block(order_${index}_$side)]} {lappend order [list $net]}
+    }
+    return [expr {$side eq "down" ? [lreverse $order] : $order}]
 }
 
 # rows and their channels, bottom up
@@ -362,20 +432,44 @@ proc place_rows {} {
     for {set index 0} {$index < [llength $block(rows)]} {incr index} {
         foreach side {down up} {
             set nets [channel_nets $index $side]
+            if {[info exists block(level_${index}_$side)]} {
+                set nets [lmap net $nets {if {$net in $block(level_${index}_$side)} continue else {set net}}]
+            }
 
-            # quiet nets next to the row, the first named nearest, a free track away from the rest
-            set quiet {}
-            foreach net $block(quiet) {
-                set at [lsearch -exact $nets $net]
-                if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
+            if {[info exists block(order_${index}_$side)]} {
+                set nets [channel_order $index $side $nets]
+            } else {
+                # quiet nets next to the row, the first named nearest, a free track away from the rest
+                set quiet {}
+                foreach net $block(quiet) {
+                    set at [lsearch -exact $nets $net]
+                    if {$at >= 0} {lappend quiet $net; set nets [lreplace $nets $at $at]}
+                }
+                if {[llength $quiet] && [llength $nets]} {
+                    if {$side eq "down"} {set nets [concat $nets {{}} [lreverse $quiet]]} else {set nets [concat $quiet {{}} $nets]}
+                }
             }
-            if {[llength $quiet] && [llength $nets]} {
-                if {$side eq "down"} {set nets [concat $nets {{}} [lreverse $quiet]]} else {set nets [concat $quiet {{}} $nets]}
+            if {$side eq "up"} {
+                set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]
+                lassign $block(row_$index) bottom top
+                foreach {level at} [list down [expr {$bottom - 0.3}] up [expr {$top + 0.3}]] {
+                    if {![info exists block(level_${index}_$level)]} continue
+                    foreach net $block(level_${index}_$level) {set block(track_${index}_${level}_$net) $at}
+                }
             }
-            if {$side eq "up"} {set y [expr {[place_row $index [expr {$y + 0.5}]] + 0.9}]}
-            foreach net $nets {
-                set block(track_${index}_${side}_$net) [expr {$y + 0.3}]
-                set y [expr {$y + $pitch_track}]
+            foreach group $nets {
+                if {$group eq ""} {set group {{}}}
+                set placed 0
+                foreach net $group {
+                    set below [expr {$index - 1}]
+                    if {$side eq "down" && $net in $block(shared) && [info exists block(track_${below}_up_$net)]} {
+                        set block(track_${index}_${side}_$net) $block(track_${below}_up_$net)
+                        continue
+                    }
+                    set block(track_${index}_${side}_$net) [expr {$y + 0.3}]
+                    set placed 1
+                }
+                if {$placed || $group eq "{}"} {set y [expr {$y + $pitch_track}]}
             }
             set y [expr {$y + 0.4}]
         }
@@ -396,7 +490,7 @@ proc assign_columns {} {
     foreach pad $block(pads) {
         lassign $pad net x y side index
         lappend block(pads_$net) $x
-        dict lappend channels $net ${index}_$side
+        dict lappend channels $net $block(track_${index}_${side}_$net)
     }
     set order [concat [lmap net $block(spaced) {if {[dict exists $channels $net]} {set net} else continue}] \
         [lmap net [dict keys $channels] {if {$net ni $block(spaced)} {set net} else continue}]]
@@ -429,14 +523,38 @@ proc assign_columns {} {
 proc draw_wiring {} {
     global block
     set spans {}
+    set straps {}
+    set vias {}
     foreach pad $block(pads) {
         lassign $pad net x y side index
         set track $block(track_${index}_${side}_$net)
+        set low [expr {min($y, $track) - 0.15}]
+        set high [expr {max($y, $track) + 0.15}]
+        foreach {other other_x other_low other_high} $straps {
+            if {$other ne $net && abs($other_x - $x) < 0.41 && $low < $other_high + 0.21 && $high > $other_low - 0.21} {
+                error "straps of $net and $other meet near x = $x, y = $track"
+            }
+        }
+        lappend straps $net $x $low $high
         paint_box m2 [expr {$x - 0.1}] [expr {min($y, $track) - 0.1}] [expr {$x + 0.1}] [expr {max($y, $track) + 0.1}]
-        via_pad via2 $x $track
+        # a via stack on a track at the pad still needs the metal2 area
+        if {abs($y - $track) < 0.2} {paint_box m2 [expr {$x - 0.1}] [expr {$y - 0.37}] [expr {$x + 0.1}] [expr {$y + 0.37}]}
+
+        # a via too close to one of the same net on the track is left out and bridged to it
+        set near {}
+        if {[dict exists $vias "$net $track"]} {
+            foreach other_x [dict get $vias "$net $track"] {if {abs($other_x - $x) < 0.42} {set near $other_x}}
+        }
+        if {$near eq ""} {
+            via_pad via2 $x $track
+            dict lappend vias "$net $track" $x
+        } else {
+            paint_box m2 [expr {min($x, $near) - 0.1}] [expr {$track - 0.15}] [expr {max($x, $near) + 0.1}] [expr {$track + 0.15}]
+        }
         dict lappend spans "$net $track" $x
     }
     set column_ends {}
+    set segments {}
     dict for {key xs} $spans {
         lassign $key net track
         if {[info exists block(column_$net)]} {
@@ -447,6 +565,14 @@ proc draw_wiring {} {
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $left + 0.8)}]
+        if {[dict exists $segments $track]} {
+            foreach {other from to} [dict get $segments $track] {
+                if {$other ne $net && $left < $to + 0.3 && $right > $from - 0.3} {
+                    error "$net ($left $right) and $other ($from $to) overlap on the track at $track"
+                }
+            }
+        }
+        dict lappend segments $track $net $left $right
         paint_box m3 $left [expr {$track - 0.1}] $right [expr {$track + 0.1}]
         if {![info exists block(label_$net)]} {set block(label_$net) [list [lindex $xs 0] $track]}
     }
@@ -564,11 +690,14 @@ block_end {VSAMPLE X OUT F FB_HIGH_B FB_LOW P1 P1B P1D P1DB P2 P2B VDD VSS}
 
 # comparator
 block_begin pledith_comparator
-# The first stage's output and the inverters are kept short, because every femtofarad on them
-# slows the decision. IN lies between nets that hold still while it floats, away from the
-# dither controls, and the columns of IN, first and second keep an empty slot either side.
-set block(quiet) {up_inverted first second third middle rail_bias_p IN rail_bias_n load_low_gate}
+# The first stage faces its output across one channel: its n units below with their
+# diffusions strapped up, its p units above with theirs strapped down. first and third run on
+# the vias of both rows, IN and second on the vias of the other sides, all without straps.
+# The rail bias diodes, the load rail followers and their feeds stand next to the rails.
 set block(spaced) {IN first second}
+set block(gap_n) 0.3
+set block(gap_p) 0.38
+set block(shared) {rail_bias_n load_low up_inverted down_enabled rail_bias_p load_high down_inverted load_high_gate}
 # An even finger count is drawn source outside, as the schematic's junction areas have it.
 row n VSS {
     {xbias_resistor sg13_lv_nmos 0.15 7.7 1 bias_source VDD VSS}
@@ -576,48 +705,64 @@ row n VSS {
     {xbias_diode sg13_lv_nmos 2 0.5 2 VSS bias_n bias_n}
     {xstart_sense sg13_lv_nmos 4 0.5 1 startup bias_n VSS}
     {xstart_kick sg13_lv_nmos 0.15 0.13 1 bias_p startup VSS}
-    {xrail_bias_feed_p sg13_lv_nmos 2 0.5 2 VSS bias_n rail_bias_p}
-    {xload_high_feed sg13_lv_nmos 2 0.5 2 VSS bias_n load_high_gate}
-    {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n}
 }
 row p VDD {
     {xbias_mirror sg13_lv_pmos 1 2 2 VDD bias_p bias_n}
     {xbias_load sg13_lv_pmos 1 2 2 VDD bias_p bias_p}
-    {xrail_bias_feed_n sg13_lv_pmos 1 2 2 VDD bias_p rail_bias_n}
-    {xload_low_feed sg13_lv_pmos 1 2 2 VDD bias_p load_low_gate}
-    {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p}
     {xmiddle_high sg13_lv_pmos 0.5 0.5 1 middle middle VDD}
 }
 row p VDD {
     {xstart_pullup sg13_lv_pmos 0.15 40 1 startup VSS VDD}
-    {xrail_high_follower sg13_lv_pmos 8 0.5 1 VSS middle rail_high}
 }
 row p middle {
     {xmiddle_low sg13_lv_pmos 0.5 0.5 1 VSS VSS middle}
 }
 
-# first stage, its dither legs interleaved with the input units
+# feeds of the lower rail bias and load rail
+row p VDD {
+    {xrail_bias_feed_n sg13_lv_pmos 1 2 2 VDD bias_p rail_bias_n {flip at 2}}
+    {xload_low_feed sg13_lv_pmos 1 2 2 VDD bias_p load_low_gate {flip at 36}}
+}
+
+# lower rail bias, dither control and the low load rail, diffusions up under the first stage
 row n VSS {
-    {xrail_low_follower sg13_lv_nmos 1.7 0.5 1 VDD middle rail_low}
-    {xrail_sink sg13_lv_nmos 2.4 0.3 8 VSS rail_bias_n rail_low}
-    {xdown_source_switch sg13_lv_nmos 0.3 0.13 1 down_source down_enabled rail_low}
-    {xfirst_n_1 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
-    {xdown_leg_1 sg13_lv_nmos 0.53 1.2 1 down_middle IN down_source}
-    {xfirst_n_2 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
-    {xfirst_n_3 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
-    {xdown_leg_2 sg13_lv_nmos 0.53 1.2 1 down_drain IN down_middle}
-    {xfirst_n_4 sg13_lv_nmos 0.6 1.2 1 first IN rail_low}
-    {xdown_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first down_enabled down_drain}
-    {xup_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first DITHER_UP up_drain}
-    {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low}
+    {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n {flip at 3}}
+    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 24}}
+    {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS flip}
+    {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS flip}
+    {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS {flip at 37}}
+    {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low flip}
+}
+
+# first stage, its dither legs interleaved with the input units, then the load, the second
+# stage and the inverters
+row n VSS {
+    {xrail_sink sg13_lv_nmos 2.4 0.3 8 VSS rail_bias_n rail_low flip}
+    {xrail_low_follower sg13_lv_nmos 1.7 0.5 2 rail_low middle VDD flip}
+    {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS flip}
+    {xdown_source_switch sg13_lv_nmos 0.3 0.13 1 rail_low down_enabled down_source flip}
+    {tap}
+    {xfirst_n_1 sg13_lv_nmos 0.6 1.2 1 first IN rail_low {flip at 20.66}}
+    {xdown_leg_1 sg13_lv_nmos 0.53 1.2 1 down_middle IN down_source flip}
+    {xfirst_n_2 sg13_lv_nmos 0.6 1.2 1 first IN rail_low flip}
+    {xfirst_n_3 sg13_lv_nmos 0.6 1.2 1 first IN rail_low flip}
+    {xdown_leg_2 sg13_lv_nmos 0.53 1.2 1 down_drain IN down_middle flip}
+    {xfirst_n_4 sg13_lv_nmos 0.6 1.2 1 first IN rail_low flip}
+    {xdown_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first down_enabled down_drain flip}
+    {xup_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first DITHER_UP up_drain flip}
+    {xup_drain_park sg13_lv_nmos 0.15 0.13 1 up_drain up_inverted VSS flip}
+    {tap}
+    {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low {diode at 35.7}}
     {xsecond_n sg13_lv_nmos 0.45 0.25 3 second first load_low}
-    {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS}
-    {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS}
+    {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS flip}
     {xout_n sg13_lv_nmos 0.3 0.13 1 OUT third VSS}
 }
 row p VDD {
+    {xrail_high_follower sg13_lv_pmos 8 0.5 8 rail_high middle VSS}
     {xrail_source sg13_lv_pmos 2.4 0.3 8 VDD rail_bias_p rail_high}
-    {xup_source_switch sg13_lv_pmos 0.3 0.13 1 up_source up_inverted rail_high}
+    {xdown_source_park sg13_lv_pmos 0.3 0.13 1 down_source down_enabled VDD}
+    {xup_source_switch sg13_lv_pmos 0.3 0.13 1 rail_high up_inverted up_source}
+    {tap}
     {xfirst_p_1 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
     {xup_leg_1 sg13_lv_pmos 0.7 0.5 1 up_middle IN up_source}
     {xfirst_p_2 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
@@ -626,32 +771,47 @@ row p VDD {
     {xfirst_p_4 sg13_lv_pmos 0.8 0.5 1 first IN rail_high}
     {xup_drain_switch_p sg13_lv_pmos 0.3 0.13 1 first up_inverted up_drain}
     {xdown_drain_switch_p sg13_lv_pmos 0.3 0.13 1 first down_inverted down_drain}
-    {xload_p sg13_lv_pmos 0.3 0.25 1 first first load_high}
-    {xsecond_p sg13_lv_pmos 0.9 0.25 3 second first load_high}
+    {xdown_drain_park sg13_lv_pmos 0.3 0.13 1 down_drain down_enabled VDD}
+    {tap}
+    {xload_p sg13_lv_pmos 0.3 0.25 1 first first load_high {flip diode}}
+    {xsecond_p sg13_lv_pmos 0.9 0.25 3 second first load_high flip}
     {xthird_p sg13_lv_pmos 0.3 0.2 1 third second VDD}
-    {xout_p sg13_lv_pmos 0.6 0.13 1 OUT third VDD}
+    {xout_p sg13_lv_pmos 0.6 0.13 1 OUT third VDD flip}
 }
 
-# dither control and load followers
-row n VSS {
-    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS}
-    {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS}
-    {xup_drain_park sg13_lv_nmos 0.15 0.13 1 up_drain up_inverted VSS}
-    {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS}
-    {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS}
-    {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low}
-}
+# upper rail bias, dither control and the high load rail, diffusions down over the first stage
 row p VDD {
-    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD}
+    {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p {at 10}}
+    {tap}
+    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 24}}
     {xdown_invert_p sg13_lv_pmos 0.3 0.13 1 down_inverted DITHER_DOWN VDD}
     {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
-    {xdown_source_park sg13_lv_pmos 0.3 0.13 1 down_source down_enabled VDD}
-    {xdown_drain_park sg13_lv_pmos 0.3 0.13 1 down_drain down_enabled VDD}
-    {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD}
+    {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD {at 37}}
     {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
 }
+
+# feeds of the upper rail bias and load rail
+row n VSS {
+    {xrail_bias_feed_p sg13_lv_nmos 2 0.5 2 VSS bias_n rail_bias_p {at 10}}
+    {xload_high_feed sg13_lv_nmos 2 0.5 2 VSS bias_n load_high_gate {at 36}}
+}
+
+# the channel under the first stage: IN on the vias, then VSS
+set block(order_5_up) {{down_inverted load_low_gate} VSS {rail_bias_n load_low} up_inverted down_enabled}
+set block(level_6_down) {IN second}
+set block(order_6_down) {VSS {middle DITHER_UP OUT}}
+# the channel between the stages, first and third on the vias of both rows
+set block(level_6_up) {first third}
+set block(order_6_up) {{} rail_low {down_source down_drain} {VDD up_source down_middle up_drain} VSS}
+set block(level_7_down) {first third}
+set block(order_7_down) {{} rail_high {up_source up_drain} {VSS down_source up_middle down_drain} VDD}
+# the channel over the first stage: IN on the vias, then VDD
+set block(level_7_up) {IN second}
+set block(order_7_up) {VDD {middle OUT} {rail_bias_p load_high} up_inverted down_inverted down_enabled}
 place_rows
-capacitor xmiddle_cap 20 6 middle VSS
+capacitor xmiddle_cap 0 6 middle VSS
+# VDD's column stands over the left taps, so its short tracks in the channels stay short
+lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
 block_end {IN OUT DITHER_UP DITHER_DOWN VDD VSS}
 
 quit -noprompt
