@@ -410,7 +410,8 @@ proc place_row {index y} {
 
 # An explicit order of a channel side runs from the row outward. Each entry is a net, a list of
 # nets that share a track, or {} for a free track; nets the order leaves out go outermost.
-# A net in block(shared) that the row below has on its upper side takes that track. Nets in
+# A net in block(shared), or in block(shared_INDEX) for the channel under that row, that the row
+# below has on its upper side takes that track. Nets in
 # block(level_INDEX_SIDE) have their track on the row's own vias, with no straps.
 proc channel_order {index side nets} {
     global block
@@ -428,6 +429,7 @@ proc channel_order {index side nets} {
 # rows and their channels, bottom up
 proc place_rows {} {
     global block pitch_track
+    set pitch [expr {[info exists block(pitch)] ? $block(pitch) : $pitch_track}]
     set y 0
     for {set index 0} {$index < [llength $block(rows)]} {incr index} {
         foreach side {down up} {
@@ -462,14 +464,15 @@ proc place_rows {} {
                 set placed 0
                 foreach net $group {
                     set below [expr {$index - 1}]
-                    if {$side eq "down" && $net in $block(shared) && [info exists block(track_${below}_up_$net)]} {
+                    set shared [expr {[info exists block(shared_$index)] ? $block(shared_$index) : $block(shared)}]
+                    if {$side eq "down" && $net in $shared && [info exists block(track_${below}_up_$net)]} {
                         set block(track_${index}_${side}_$net) $block(track_${below}_up_$net)
                         continue
                     }
                     set block(track_${index}_${side}_$net) [expr {$y + 0.3}]
                     set placed 1
                 }
-                if {$placed || $group eq "{}"} {set y [expr {$y + $pitch_track}]}
+                if {$placed || $group eq "{}"} {set y [expr {$y + $pitch}]}
             }
             set y [expr {$y + 0.4}]
         }
@@ -697,7 +700,12 @@ block_begin pledith_comparator
 set block(spaced) {IN first second}
 set block(gap_n) 0.3
 set block(gap_p) 0.38
-set block(shared) {rail_bias_n load_low up_inverted down_enabled rail_bias_p load_high down_inverted load_high_gate}
+set block(pitch) 0.65
+set block(shared) {}
+set block(shared_6) {rail_bias_n load_low up_inverted down_enabled}
+set block(shared_7) {VSS VDD}
+set block(shared_8) {rail_bias_p load_high up_inverted down_inverted down_enabled}
+set block(shared_9) {rail_bias_p load_high_gate}
 # An even finger count is drawn source outside, as the schematic's junction areas have it.
 row n VSS {
     {xbias_resistor sg13_lv_nmos 0.15 7.7 1 bias_source VDD VSS}
@@ -727,7 +735,7 @@ row p VDD {
 # lower rail bias, dither control and the low load rail, diffusions up under the first stage
 row n VSS {
     {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n {flip at 3}}
-    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 24}}
+    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 12}}
     {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS flip}
     {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS flip}
     {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS {flip at 37}}
@@ -739,7 +747,7 @@ row n VSS {
 row n VSS {
     {xrail_sink sg13_lv_nmos 2.4 0.3 8 VSS rail_bias_n rail_low flip}
     {xrail_low_follower sg13_lv_nmos 1.7 0.5 2 rail_low middle VDD flip}
-    {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS flip}
+    {xup_source_park sg13_lv_nmos 0.15 0.13 1 up_source up_inverted VSS {flip at 9.6}}
     {xdown_source_switch sg13_lv_nmos 0.3 0.13 1 rail_low down_enabled down_source flip}
     {tap}
     {xfirst_n_1 sg13_lv_nmos 0.6 1.2 1 first IN rail_low {flip at 20.66}}
@@ -783,7 +791,7 @@ row p VDD {
 row p VDD {
     {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p {at 10}}
     {tap}
-    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 24}}
+    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 13}}
     {xdown_invert_p sg13_lv_pmos 0.3 0.13 1 down_inverted DITHER_DOWN VDD}
     {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
     {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD {at 37}}
@@ -802,16 +810,21 @@ set block(level_6_down) {IN second}
 set block(order_6_down) {VSS {middle DITHER_UP OUT}}
 # the channel between the stages, first and third on the vias of both rows
 set block(level_6_up) {first third}
-set block(order_6_up) {{} rail_low {down_source down_drain} {VDD up_source down_middle up_drain} VSS}
+set block(order_6_up) {rail_low {down_source down_drain} {up_source down_middle up_drain} VDD VSS}
 set block(level_7_down) {first third}
-set block(order_7_down) {{} rail_high {up_source up_drain} {VSS down_source up_middle down_drain} VDD}
+set block(order_7_down) {rail_high {up_source up_drain} {down_source up_middle down_drain}}
 # the channel over the first stage: IN on the vias, then VDD
 set block(level_7_up) {IN second}
 set block(order_7_up) {VDD {middle OUT} {rail_bias_p load_high} up_inverted down_inverted down_enabled}
 place_rows
 capacitor xmiddle_cap 0 6 middle VSS
-# VDD's column stands over the left taps, so its short tracks in the channels stay short
+# VDD's column stands over the left taps, so its short tracks in the channels stay short. The
+# dither controls and bias_n cross the first stage left of the input units, clear of IN and first.
 lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
+foreach {net x} {bias_n 12.6 DITHER_UP 13.2 DITHER_DOWN 13.8 down_inverted 14.4 up_inverted 15.0 down_enabled 15.6} {
+    set key [lindex [array names block track_*_$net] 0]
+    lappend block(columns_fixed) $net $x $block($key)
+}
 block_end {IN OUT DITHER_UP DITHER_DOWN VDD VSS}
 
 quit -noprompt
