@@ -729,7 +729,7 @@ row p middle {
 # feeds of the lower rail bias and load rail
 row p VDD {
     {xrail_bias_feed_n sg13_lv_pmos 1 2 2 VDD bias_p rail_bias_n {flip at 2}}
-    {xload_low_feed sg13_lv_pmos 1 2 2 VDD bias_p load_low_gate {flip at 36}}
+    {xload_low_feed sg13_lv_pmos 2 2 4 VDD bias_p load_low_gate {flip at 36}}
 }
 
 # lower rail bias, dither control and the low load rail, diffusions up under the first stage
@@ -801,7 +801,7 @@ row p VDD {
 # feeds of the upper rail bias and load rail
 row n VSS {
     {xrail_bias_feed_p sg13_lv_nmos 2 0.5 2 VSS bias_n rail_bias_p {at 10}}
-    {xload_high_feed sg13_lv_nmos 2 0.5 2 VSS bias_n load_high_gate {at 36}}
+    {xload_high_feed sg13_lv_nmos 4 0.5 4 VSS bias_n load_high_gate {at 36}}
 }
 
 # the channel under the first stage: IN on the vias, then VSS
@@ -818,10 +818,14 @@ set block(level_7_up) {IN second}
 set block(order_7_up) {VDD {middle OUT} {rail_bias_p load_high} up_inverted down_inverted down_enabled}
 place_rows
 capacitor xmiddle_cap 0 6 middle VSS
+# xbias_cap's bottom plate is joined to xmiddle_cap's on metal5, so it needs no VSS column
+set pads [mim_capacitor xbias_cap 11 [expr {$block(top) + 1.0}] 20 bias_n VSS]
+lappend block(columns_fixed) bias_n {*}[dict get $pads bias_n]
+paint_box m5 7 [expr {$block(top) + 2.0}] 11.4 [expr {$block(top) + 6.0}]
 # VDD's column stands over the left taps, so its short tracks in the channels stay short. The
 # dither controls and bias_n cross the first stage left of the input units, clear of IN and first.
 lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
-foreach {net x} {bias_n 12.6 DITHER_UP 13.2 DITHER_DOWN 13.8 down_inverted 14.4 up_inverted 15.0 down_enabled 15.6} {
+foreach {net x} {DITHER_UP 13.2 DITHER_DOWN 13.8 down_inverted 14.4 up_inverted 15.0 down_enabled 15.6} {
     set key [lindex [array names block track_*_$net] 0]
     lappend block(columns_fixed) $net $x $block($key)
 }
