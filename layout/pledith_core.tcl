@@ -825,7 +825,7 @@ paint_box m5 7 [expr {$block(top) + 2.0}] 11.4 [expr {$block(top) + 6.0}]
 # VDD's column stands over the left taps, so its short tracks in the channels stay short. The
 # dither controls and bias_n cross the first stage left of the input units, clear of IN and first.
 lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
-foreach {net x} {DITHER_UP 13.2 DITHER_DOWN 13.8 down_inverted 14.4 up_inverted 15.0 down_enabled 15.6} {
+foreach {net x} {down_enabled 16.2 up_inverted 17.4 DITHER_UP 18.6 DITHER_DOWN 19.8 down_inverted 21.0} {
     set key [lindex [array names block track_*_$net] 0]
     lappend block(columns_fixed) $net $x $block($key)
 }
