@@ -735,11 +735,11 @@ row p VDD {
 # lower rail bias, dither control and the low load rail, diffusions up under the first stage
 row n VSS {
     {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n {flip at 3}}
-    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 12}}
-    {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS flip}
-    {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS flip}
     {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS {flip at 37}}
     {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low flip}
+    {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 44}}
+    {xdown_invert sg13_lv_nmos 0.15 0.13 1 down_inverted DITHER_DOWN VSS flip}
+    {xdown_enable sg13_lv_nmos 0.15 0.13 1 down_enabled down_inverted VSS flip}
 }
 
 # first stage, its dither legs interleaved with the input units, then the load, the second
@@ -790,12 +790,11 @@ row p VDD {
 # upper rail bias, dither control and the high load rail, diffusions down over the first stage
 row p VDD {
     {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p {at 10}}
-    {tap}
-    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 13}}
-    {xdown_invert_p sg13_lv_pmos 0.3 0.13 1 down_inverted DITHER_DOWN VDD}
-    {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
     {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD {at 37}}
     {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
+    {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 44}}
+    {xdown_invert_p sg13_lv_pmos 0.3 0.13 1 down_inverted DITHER_DOWN VDD}
+    {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
 }
 
 # feeds of the upper rail bias and load rail
@@ -807,7 +806,7 @@ row n VSS {
 # the channel under the first stage: IN on the vias, then VSS
 set block(order_5_up) {{down_inverted load_low_gate} VSS {rail_bias_n load_low} up_inverted down_enabled}
 set block(level_6_down) {IN second}
-set block(order_6_down) {VSS {middle DITHER_UP OUT}}
+set block(order_6_down) {VSS {middle OUT}}
 # the channel between the stages, first and third on the vias of both rows
 set block(level_6_up) {first third}
 set block(order_6_up) {rail_low {down_source down_drain} {up_source down_middle up_drain} VDD VSS}
@@ -823,9 +822,10 @@ set pads [mim_capacitor xbias_cap 11 [expr {$block(top) + 1.0}] 20 bias_n VSS]
 lappend block(columns_fixed) bias_n {*}[dict get $pads bias_n]
 paint_box m5 7 [expr {$block(top) + 2.0}] 11.4 [expr {$block(top) + 6.0}]
 # VDD's column stands over the left taps, so its short tracks in the channels stay short. The
-# dither controls and bias_n cross the first stage left of the input units, clear of IN and first.
+# dither controls cross beyond the output stages, more than 8 um from bias_n, whose capacitor
+# keeps any charge coupled into it for several clocks.
 lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
-foreach {net x} {down_enabled 16.2 up_inverted 17.4 DITHER_UP 18.6 DITHER_DOWN 19.8 down_inverted 21.0} {
+foreach {net x} {down_enabled 48.6 up_inverted 49.8 DITHER_UP 51.0 DITHER_DOWN 52.2 down_inverted 53.4} {
     set key [lindex [array names block track_*_$net] 0]
     lappend block(columns_fixed) $net $x $block($key)
 }
