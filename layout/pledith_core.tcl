@@ -726,15 +726,17 @@ row p middle {
     {xmiddle_low sg13_lv_pmos 0.5 0.5 1 VSS VSS middle}
 }
 
-# feeds of the lower rail bias and load rail
+# feed of the lower rail bias, the low load rail's local diode and feed
 row p VDD {
     {xrail_bias_feed_n sg13_lv_pmos 1 2 2 VDD bias_p rail_bias_n {flip at 2}}
-    {xload_low_feed sg13_lv_pmos 2 2 4 VDD bias_p load_low_gate {flip at 36}}
+    {xload_bias_diode_p sg13_lv_pmos 0.3 0.3 1 load_bias_p load_bias_p VDD {diode at 33}}
+    {xload_low_feed sg13_lv_pmos 1.2 0.3 4 VDD load_bias_p load_low_gate {flip at 36}}
 }
 
 # lower rail bias, dither control and the low load rail, diffusions up under the first stage
 row n VSS {
     {xrail_bias_diode_n sg13_lv_nmos 0.6 0.3 2 VSS rail_bias_n rail_bias_n {flip at 3}}
+    {xload_bias_sink sg13_lv_nmos 0.3 0.3 1 load_bias_p rail_bias_n VSS {at 33}}
     {xload_low_sink sg13_lv_nmos 1 0.5 1 load_low load_low_gate VSS {flip at 37}}
     {xload_low_follower sg13_lv_nmos 0.45 0.25 3 load_low_gate middle load_low flip}
     {xup_invert sg13_lv_nmos 0.15 0.13 1 up_inverted DITHER_UP VSS {flip at 44}}
@@ -760,7 +762,7 @@ row n VSS {
     {xup_drain_switch_n sg13_lv_nmos 0.3 0.13 1 first DITHER_UP up_drain flip}
     {xup_drain_park sg13_lv_nmos 0.15 0.13 1 up_drain up_inverted VSS flip}
     {tap}
-    {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low {diode at 35.7}}
+    {xload_n sg13_lv_nmos 0.15 0.25 1 first first load_low {diode at 40.2}}
     {xsecond_n sg13_lv_nmos 0.45 0.25 3 second first load_low}
     {xthird_n sg13_lv_nmos 0.15 0.2 1 third second VSS flip}
     {xout_n sg13_lv_nmos 0.3 0.13 1 OUT third VSS}
@@ -790,6 +792,7 @@ row p VDD {
 # upper rail bias, dither control and the high load rail, diffusions down over the first stage
 row p VDD {
     {xrail_bias_diode_p sg13_lv_pmos 0.6 0.3 2 VDD rail_bias_p rail_bias_p {at 10}}
+    {xload_bias_source sg13_lv_pmos 0.3 0.3 1 load_bias_n rail_bias_p VDD {flip at 33}}
     {xload_high_source sg13_lv_pmos 2 0.5 1 load_high load_high_gate VDD {at 37}}
     {xload_high_follower sg13_lv_pmos 0.9 0.25 3 load_high_gate middle load_high}
     {xup_invert_p sg13_lv_pmos 0.3 0.13 1 up_inverted DITHER_UP VDD {at 44}}
@@ -797,10 +800,11 @@ row p VDD {
     {xdown_enable_p sg13_lv_pmos 0.3 0.13 1 down_enabled down_inverted VDD}
 }
 
-# feeds of the upper rail bias and load rail
+# feed of the upper rail bias, the high load rail's local diode and feed
 row n VSS {
     {xrail_bias_feed_p sg13_lv_nmos 2 0.5 2 VSS bias_n rail_bias_p {at 10}}
-    {xload_high_feed sg13_lv_nmos 4 0.5 4 VSS bias_n load_high_gate {at 36}}
+    {xload_bias_diode_n sg13_lv_nmos 0.3 0.3 1 load_bias_n load_bias_n VSS {flip diode at 33}}
+    {xload_high_feed sg13_lv_nmos 1.2 0.3 4 VSS load_bias_n load_high_gate {at 36}}
 }
 
 # the channel under the first stage: IN on the vias, then VSS
@@ -817,15 +821,11 @@ set block(level_7_up) {IN second}
 set block(order_7_up) {VDD {middle OUT} {rail_bias_p load_high} up_inverted down_inverted down_enabled}
 place_rows
 capacitor xmiddle_cap 0 6 middle VSS
-# xbias_cap's bottom plate is joined to xmiddle_cap's on metal5, so it needs no VSS column
-set pads [mim_capacitor xbias_cap 11 [expr {$block(top) + 1.0}] 20 bias_n VSS]
-lappend block(columns_fixed) bias_n {*}[dict get $pads bias_n]
-paint_box m5 7 [expr {$block(top) + 2.0}] 11.4 [expr {$block(top) + 6.0}]
 # VDD's column stands over the left taps, so its short tracks in the channels stay short. The
 # dither controls cross beyond the output stages, more than 8 um from bias_n, whose capacitor
-# keeps any charge coupled into it for several clocks.
+# keeps any charge coupled into it for several clocks. second crosses right of the first tracks.
 lappend block(columns_fixed) VDD 0.31 $block(track_1_down_VDD)
-foreach {net x} {down_enabled 48.6 up_inverted 49.8 DITHER_UP 51.0 DITHER_DOWN 52.2 down_inverted 53.4} {
+foreach {net x} {second 44.4 down_enabled 49.8 up_inverted 51.0 DITHER_UP 52.2 DITHER_DOWN 53.4 down_inverted 54.6} {
     set key [lindex [array names block track_*_$net] 0]
     lappend block(columns_fixed) $net $x $block($key)
 }

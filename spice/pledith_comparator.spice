@@ -9,10 +9,6 @@ xbias_wide bias_p bias_n bias_source VSS sg13_lv_nmos w=16u l=0.5u ng=16 as=3.34
 xbias_resistor bias_source VDD VSS VSS sg13_lv_nmos w=0.15u l=7.7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; triode, about 160 kohm at tt
 xbias_mirror bias_n bias_p VDD VDD sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u ; long for output resistance
 xbias_load bias_p bias_p VDD VDD sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u ; matches the mirror
-* The feeds' drains move with the rails and kick bias_n, which recovers over several
-* nanoseconds and drags every rail current while the state floats. The capacitor holds it,
-* so a kick decays far slower than phase 1 and barely moves within it.
-xbias_cap bias_n VSS cap_cmim w=20u l=20u ; about 610 fF, its plate shared with xmiddle_cap
 
 * start-up
 xstart_pullup startup VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; about 0.15 uA, loses to the sense device
@@ -76,12 +72,20 @@ xdown_drain_switch_p first down_inverted down_drain VDD sg13_lv_pmos w=0.3u l=0.
 xdown_drain_park down_drain down_enabled VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 
 * load rails
+* load rail bias diodes
 * The load rails carry twice the first cut's current, because the second stage slews on their
 * followers and the drawn wiring on second left 2 mV unresolved in phase 1 at the slow corner.
-xload_low_feed load_low_gate bias_p VDD VDD sg13_lv_pmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u ; four bias units
+* Their feeds take their gates from local diodes, mirrored from the rail bias diodes, because
+* the feeds' drains swing with every decision and, tied to the beta multiplier, pulled every
+* current for nanoseconds into the float at ff.
+xload_bias_source load_bias_n rail_bias_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the rail bias diode, one bias unit
+xload_bias_diode_n load_bias_n load_bias_n VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, fast node
+xload_bias_sink load_bias_p rail_bias_n VSS VSS sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the rail bias diode, one bias unit
+xload_bias_diode_p load_bias_p load_bias_p VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, fast node
+xload_low_feed load_low_gate load_bias_p VDD VDD sg13_lv_pmos w=1.2u l=0.3u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u ; four times the diode, four bias units
 xload_low_follower load_low_gate middle load_low VSS sg13_lv_nmos w=0.45u l=0.25u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u ; three nmos load units, each carries a third of the feed
 xload_low_sink load_low load_low_gate VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks the whole rail current
-xload_high_feed load_high_gate bias_n VSS VSS sg13_lv_nmos w=4u l=0.5u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u ; four bias units
+xload_high_feed load_high_gate load_bias_n VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u ; four times the diode, four bias units
 xload_high_follower load_high_gate middle load_high VDD sg13_lv_pmos w=0.9u l=0.25u ng=3 as=0.216p ad=0.216p ps=2.64u pd=2.64u ; three pmos load units, each carries a third of the feed
 xload_high_source load_high load_high_gate VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sources the whole rail current
 
