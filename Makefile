@@ -33,9 +33,9 @@ build/pledith_control.vvp: benches/pledith_control_cosim.v rtl/pledith_control.s
 
 # the drawn core from its script, as .mag and GDS in build/layout
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/pledith_amplifier.gds build/layout/pledith_comparator.gds
+layout: build/layout/pledith_amplifier.gds build/layout/pledith_switched_caps.gds build/layout/pledith_comparator.gds
 
-build/layout/pledith_amplifier.gds build/layout/pledith_comparator.gds &: layout/pledith_core.tcl layout/extblock.py
+build/layout/pledith_amplifier.gds build/layout/pledith_switched_caps.gds build/layout/pledith_comparator.gds &: layout/pledith_core.tcl layout/extblock.py
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pledith_core.tcl </dev/null >magic.log 2>&1 \
