@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work, by reading and hand calculation a
 specification. Each finding below was shown with a failing case, and the plan carries its fix.
 A second reading of the plan and the specification added the cases R1 to R5, which were taken
 along with the first transistor build. Cases B1 to B5 come from a reading of the first transistor
-build's netlists, benches, logs and CI run, and were taken with the corners. The last column says
+build's netlists, benches, logs and CI run, and were taken with the corners. Cases D1 to D6 are
+the plan's cases on the drawn core and those the first extracted runs showed. The last column says
 whether a test or run covers the case now, or what it waits for. A case that waits is listed in ``signoff/pending``.
 
 .. list-table::
@@ -228,3 +229,59 @@ whether a test or run covers the case now, or what it waits for. A case that wai
      - The CPU table: a comparator run at tt_1v20_27c took 13.7 s before the merge and 8.8 s
        after it, with the same threshold_shift.
      - covered
+   * - D1
+     - A gradient across the capacitors, or the etch at an array's edge, moves Cs against Ci and
+       so the loop's gain coefficient and the dither step in units of the input.
+     - moderate
+     - The six units form one array with Cs in the middle, the five Ci units on its four sides and
+       one corner, and a ring of 16 dummy units; every dummy has both plates on VSS, and a metal5
+       ring on VSS keeps the plate of Cs from facing F.
+     - LVS of pledith_switched_caps (the 19 dummies dropped as shorted), density_transfer and
+       density_quarter_scale on the extracted block, and the gain coefficient of the integrator
+       bench.
+     - covered
+   * - D2
+     - The dither step is a few percent of the first stage's current, so a gradient between the
+       input units and the dither legs moves the step.
+     - serious
+     - The four first-stage units of each type and the two leg units are interdigitated in one
+       row, in the same orientation (P L P P L P, and the same in the n row).
+     - threshold_shift and threshold_shift_mismatch on the extracted comparator.
+     - covered, see the README's results
+   * - D3
+     - Wiring from OUT to X or F is shorted by a switch in one phase and sits across Ci in the
+       other, so it throws away its share of the state each clock, as a lower pole would.
+     - serious
+     - X, F, the plate of Cs, OUT and the boosted nodes are quiet nets in the layout script, with
+       free tracks beside them and spaced columns, and the switches of X and F face the array
+       (design failure note 'Switched capacitors: wiring between OUT and X').
+     - The integrator bench's pole on the extracted core.
+     - partly: OUT to X fell from 2.9 fF to about 0.6 fF, and the pole at tt_1v20_27c is about
+       0.991 against 0.9995 on the schematic; no row holds the pole, which the model is to take
+       from this bench
+   * - D4
+     - The boosted gates share their bootstrap capacitors with their wiring, about 10 fF drawn
+       against 2 fF estimated, so at ss_1v08_m20c the switches lose their overdrive and the
+       integrator does not settle.
+     - serious
+     - Bootstrap capacitors of 7.5 µm (about 90 fF) in place of 5.5 µm, in the schematic and the
+       layout.
+     - The switches bench's on-resistance at ss_1v08_m20c, density_quarter_scale at every corner.
+     - covered
+   * - D5
+     - Wiring on OUT and on the amplifier's inner nodes takes about 14 deg of phase margin from the
+       values set on the schematic's wire loads.
+     - serious
+     - Miller capacitor 5.2 µm and zero resistor 16 kohm, set on the extracted amplifier and
+       switches (design failure note 'Amplifier phase margin on the extracted core').
+     - amplifier_phase_margin on the extracted core.
+     - covered
+   * - D6
+     - The offset after auto-zero is a balance of switch charges on floating nodes that the
+       schematic set with estimated wire loads; a fraction of a femtofarad from a clock or a
+       boosted gate moves it by millivolts.
+     - serious
+     - Four recorded attempts (doc/attempts/offset_extracted): quiet nets, the switches of X, F
+       and the plate facing the array, and the transfer switch's width as the balance.
+     - residual_offset and offset_every_corner on the extracted core.
+     - open: listed, see the README's results

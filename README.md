@@ -43,6 +43,22 @@ Every analog block is sg13_lv transistors with the kit's cap_cmim and rppd, writ
 | COUNT_VALID | output | high once a count is complete, until TEST falls |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
+## Layout
+
+![The drawn core: amplifier, comparator and switched capacitors](doc/core.png)
+
+The drawn core is pledith_amplifier, pledith_comparator and pledith_switched_caps (left to right above), drawn by one Magic Tcl script, layout/pledith_core.tcl, from the kit's device generators. `make layout` runs it and writes build/layout/CELL.mag and CELL.gds; a short KLayout step (layout/extblock.py) adds the EXTBlock marker over the rppd, which the kit's Magic technology leaves out of the GDS. The picture is made from those GDS files by layout/picture.py. No GDS or extraction output is committed.
+
+Devices stand in rows, with a substrate or well tap at each end. Every source, drain and tap is brought on metal1 to a via beside the row and strapped on metal2 to its own metal3 track in the channel below the row, every gate to its own track above it; a device marked flip has these sides exchanged. A net in more than one channel has its own metal4 column, and the capacitors' plates are reached by metal4 columns from below. The sensitive nets (X, F, the plate of Cs, OUT and the boosted gates in the switched capacitors; IN and the first stage's output in the comparator) are quiet nets, with free tracks beside them and columns kept a slot apart from the others.
+
+| Cell | Area (µm²) | Matching |
+|---|---|---|
+| pledith_amplifier | 894 | the mirror pairs side by side in the same orientation (xmpc with xmpo, xmpd with xmpm, xmnc with xmno, xmnd with xmnm) |
+| pledith_comparator | 5266 | the four units of each first-stage device interdigitated with the two dither leg units, P L P P L P in the p row and the same in the n row, in one orientation |
+| pledith_switched_caps | 3360 | Cs in the middle of a 3 × 3 array with the five Ci units on its four sides and one corner, three inner dummies and a ring of 16 dummy units, all dummies with both plates on VSS |
+
+Each cell has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS (Magic's extraction and netgen, run by `signoff`); the areas are those of the CI run of commit 71a75a8. The core takes about 9,500 µm², against the plan's aim of 40 µm × 40 µm; the comparator's rows and the switched capacitors' capacitor array and spacing of quiet nets take most of it. A drawn block has no estimated wire loads in its schematic, and every bench of signoff/pledith.toml simulates the three drawn blocks as extracted (capacitance only). Each has its own configuration of kind analog (signoff/pledith_amplifier.toml, signoff/pledith_comparator.toml and signoff/pledith_switched_caps.toml) with its locked row. The planted layout fault, tests/faults/layout_array_pads_swapped.patch, hands out the capacitor array's F and plate pads under each other's names, and LVS of the switched capacitors fails with it.
+
 ## Results
 
 Every figure comes from the schematic: no cell is drawn yet, so there is no extracted figure, and the real-number model is not built, so there is none from the model. Unless a row says otherwise, the figures are those of the CI run of commit c79b67d on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pledith.toml`, verdict SIGNOFF OPEN, exit 0, after 1276 s), read from build/signoff/pledith/spec/values.csv of that run; the CI run of commit fe1c009, beside the locked files, gave the same values file after 1303 s. Rows that are not met or not built stand in signoff/pending with their reasons. The CPU time of each bench, and of CI as a whole, is in doc/cpu_time.md; the crossings of the specified ranges, run outside CI, are in doc/crossings.md.
@@ -79,15 +95,18 @@ The project needs these tools on the machine:
 | Yosys with read_slang | maps pledith_control onto sg13g2 standard cells |
 | Icarus Verilog | runs pledith_control's RTL inside the modulator bench through ngspice's d_cosim |
 | tclsh with tcllib | analysis scripts and their tests (installed by `make setup`) |
-| IHP SG13G2 under `PDK_ROOT` | devices, standard cells and their Liberty |
+| Magic 8.3 with the kit's technology files | draws the core from layout/pledith_core.tcl (`make layout`) |
+| KLayout | adds the rppd marker to the GDS, and draws the layout picture |
+| IHP SG13G2 under `PDK_ROOT` | devices, device generators, standard cells and their Liberty |
 
 ## Use
 
-Two commands set everything up on a fresh machine and run it. Each first installs the Debian packages that are missing (tcl, tcllib and patch, through `make setup`) and builds the control logic from source.
+These commands set everything up on a fresh machine and run it. Each first installs the Debian packages that are missing (tcl, tcllib and patch, through `make setup`) and builds the control logic from source.
 
 ```
 make modulator     # the whole modulator at tt_1v20_27c on a DC input (FRACTION=0.25 by default), prints its ones density
-make test          # runs the project's tests
+make layout        # draws the core into build/layout
+make test          # draws the core and runs the project's tests
 ```
 
 `.ci/run` installs make where it is missing, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. One bench at one corner is run while designing, for example `signoff sim signoff/pledith.toml comparator --corner ss_1v08_m20c`. `make crossings` runs the shortest bench of each block at the crossings of the specified ranges, outside CI (doc/crossings.md).
@@ -99,8 +118,9 @@ make test          # runs the project's tests
 | spice/ | one subcircuit a file |
 | rtl/ | synthesisable SystemVerilog |
 | synth/ | the Yosys script that writes build/pledith_control.spice |
+| layout/ | the Magic Tcl script of the drawn core, the GDS marker step and the picture script |
 | benches/ | ngspice decks, one for each bench of signoff/pledith.toml |
 | scripts/ | analysis scripts (the per-clock integrator fit) |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the configurations, the locked limits and the list of open items |
 | tests/ | tests of the scripts, their cases, and planted faults |
 | doc/ | design review, design failures and the records of attempts at hard rows |
