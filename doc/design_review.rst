@@ -206,10 +206,9 @@ whether a test or run covers the case now, or what it waits for. A case that wai
        step) hold them.
      - clocked_threshold_step and clocked_memory at every corner; the attempts at the clocked
        thresholds (doc/attempts/clocked_memory).
-     - partly: clocked_threshold_step is met at every corner (2.69 mV at ss_1v08_m20c to 5.70 mV
-       at ff_1v32_85c), clocked_memory is met at tt_1v20_27c (0.21) and ff_1v32_85c (0.07) and
-       missed at ss_1v08_m20c (2.86), runs of commit 7e83d5a; listed, with three recorded
-       attempts
+     - partly: on the extracted core (CI run of commit 71a75a8) clocked_memory is met at every
+       corner (0.22, 0.34 and 0.03 at tt, ss and ff) and clocked_threshold_step is missed at
+       ss_1v08_m20c with 7.80 mV (5.45 at tt, 5.81 at ff); listed
    * - B4
      - The ff_1v32_85c integrator run stopped with 'timestep too small' in its test-mode run, so
        offset_every_corner had no value there.
@@ -247,7 +246,8 @@ whether a test or run covers the case now, or what it waits for. A case that wai
      - The four first-stage units of each type and the two leg units are interdigitated in one
        row, in the same orientation (P L P P L P, and the same in the n row).
      - threshold_shift and threshold_shift_mismatch on the extracted comparator.
-     - covered, see the README's results
+     - covered: 3.26 mV to 5.67 mV, and 60 samples from 2.80 mV to 6.40 mV (CI run of commit
+       71a75a8)
    * - D3
      - Wiring from OUT to X or F is shorted by a switch in one phase and sits across Ci in the
        other, so it throws away its share of the state each clock, as a lower pole would.
@@ -284,4 +284,5 @@ whether a test or run covers the case now, or what it waits for. A case that wai
      - Four recorded attempts (doc/attempts/offset_extracted): quiet nets, the switches of X, F
        and the plate facing the array, and the transfer switch's width as the balance.
      - residual_offset and offset_every_corner on the extracted core.
-     - open: listed, see the README's results
+     - open: 90 samples from -4.16 mV to +1.95 mV at tt_1v20_27c, and -12.34 mV at ss_1v08_m20c
+       (CI run of commit 71a75a8); listed

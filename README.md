@@ -61,28 +61,30 @@ Each cell has zero errors in the kit's KLayout DRC deck and matches its schemati
 
 ## Results
 
-Every figure comes from the schematic: no cell is drawn yet, so there is no extracted figure, and the real-number model is not built, so there is none from the model. Unless a row says otherwise, the figures are those of the CI run of commit c79b67d on 2026-12-23 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/pledith.toml`, verdict SIGNOFF OPEN, exit 0, after 1276 s), read from build/signoff/pledith/spec/values.csv of that run; the CI run of commit fe1c009, beside the locked files, gave the same values file after 1303 s. Rows that are not met or not built stand in signoff/pending with their reasons. The CPU time of each bench, and of CI as a whole, is in doc/cpu_time.md; the crossings of the specified ranges, run outside CI, are in doc/crossings.md.
+The extracted figures are those of the CI run of commit 71a75a8 on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). The CI run of commit f2d481e, which changed only the comparator's planted fault and the lists, is the run that signs this state off. Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md; the crossings of the specified ranges, run on the schematic outside CI, are in doc/crossings.md.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Schematic, worst (c79b67d) | Extracted, worst (71a75a8) | Status |
 |---|---|---|---|---|
-| density_transfer | -0.02 to 0.02 | -0.0023 (10, 50, 90 %: -0.0023, 0, +0.0023) | tt_1v20_27c | met |
-| density_quarter_scale | -0.02 to 0.02 | -0.0039 (tt 0, ff +0.0039) | ss_1v08_m20c at 25 % | met |
-| startup | at most 32 clocks | 0 clocks, counted from VDD at 90 % after a 100 ns ramp | tt, ss and ff at 25 % | met |
-| supply_current | at most 150 uA | 89.1 uA | tt_1v20_27c at 25 % | met |
-| integrator_dc_gain | at least 60 dB | 63.4 dB (tt 70.2, ss 76.2) | ff_1v32_85c | met |
-| amplifier_phase_margin | at least 45 deg | 54.3 deg (tt 56.2, ss 59.8) | ff_1v32_85c | met |
-| threshold_shift | 2.5 to 6.5 mV | 3.22 mV (tt 4.40, ff 5.75) | ss_1v08_m20c | met |
-| residual_offset | -2.5 to 2.5 mV over 30 samples at three inputs | -2.04 mV (90 values from -2.04 to +1.39, mean -0.62, sigma 0.70) | tt_1v20_27c sample 13 | met |
-| offset_every_corner (project) | -2.5 to 2.5 mV | +1.96 mV (values from -1.72 to +1.96) | ff_1v32_85c | met |
-| test_mode_offset (project, stretch) | -8.4 to 8.4 mV | +1.89 mV (tt -1.27, ss -0.95) | ff_1v32_85c | met |
-| threshold_shift_mismatch (project) | 2.5 to 6.5 mV over 20 samples | 6.24 mV (60 values from 2.85 to 6.24) | ff_1v32_85c sample 15 | met |
-| comparator_kickback (project) | at most 0.1 mV | 0.067 mV (tt 0.046, ss 0.062) | ff_1v32_85c | met |
-| clocked_threshold_step (project) | 2.5 to 6.5 mV | 2.69 mV (tt 4.11, ff 5.70) | ss_1v08_m20c | met |
-| clocked_memory (project) | at most 0.5 | 2.86 (tt 0.21, ff 0.07) | ss_1v08_m20c | missed, pending, three attempts recorded |
-| sndr, idle_tone_prominence, idle_tone_reduction, model_agreement | see the limits | none | | not built, pending |
-| logic_bench, logic_reset, flow_routing, flow_setup_slack, flow_hold_slack | see the limits | none | | not built, pending |
+| density_transfer | -0.02 to 0.02 | -0.0023 | +0.0055 (10, 50, 90 %: +0.0055, 0, -0.0055) at tt | met |
+| density_quarter_scale | -0.02 to 0.02 | -0.0039 at ss | +0.0039 at ff (tt 0, ss 0) | met |
+| startup | at most 32 clocks | 0 clocks | 0 clocks at tt, ss and ff | met |
+| supply_current | at most 150 uA | 89.1 uA | 95.3 uA at tt, 50 % | met |
+| integrator_dc_gain | at least 60 dB | 63.4 dB at ff | 63.4 dB at ff (tt 70.2, ss 76.2) | met |
+| amplifier_phase_margin | at least 45 deg | 54.3 deg at ff | 49.8 deg at ss (tt 50.6, ff 50.5) | met |
+| threshold_shift | 2.5 to 6.5 mV | 3.22 mV at ss | 3.26 mV at ss (tt 4.39, ff 5.67) | met |
+| residual_offset | -2.5 to 2.5 mV over 30 samples at three inputs | -2.04 mV | -4.16 mV (90 values from -4.16 to +1.95, mean -1.44, sigma 1.15, 16 outside) at tt | missed, pending, four recorded attempts |
+| offset_every_corner (project) | -2.5 to 2.5 mV | +1.96 mV at ff | -12.34 mV at ss, 90 % (tt -2.15 to -0.57, ff +0.78 to +3.44) | missed, pending, four recorded attempts |
+| test_mode_offset (project, stretch) | -8.4 to 8.4 mV | +1.89 mV at ff | -5.31 mV at ss (tt -0.79, ff +1.66) | met |
+| threshold_shift_mismatch (project) | 2.5 to 6.5 mV over 20 samples | 6.24 mV at ff | 6.40 mV at ff (60 values from 2.80 to 6.40) | met |
+| comparator_kickback (project) | at most 0.1 mV | 0.067 mV at ff | 0.073 mV (tt 0.073, ss 0.072, ff 0.073) | met |
+| clocked_threshold_step (project) | 2.5 to 6.5 mV | 2.69 mV at ss | 7.80 mV at ss (tt 5.45, ff 5.81) | missed, pending |
+| clocked_memory (project) | at most 0.5 | 2.86 at ss | 0.34 at ss (tt 0.22, ff 0.03) | met |
+| sndr, idle_tone_prominence, idle_tone_reduction, model_agreement | see the limits | none | none | not built, pending |
+| logic_bench, logic_reset, flow_routing, flow_setup_slack, flow_hold_slack | see the limits | none | none | not built, pending |
 
-Other figures, from single runs of commit 7e83d5a, whose circuits and benches are those of c79b67d (`signoff sim signoff/pledith.toml BENCH --corner CORNER --samples 0`): the integrator's fitted pole α is 0.99945 at tt, 0.99728 at ss and 1.0002 at ff, its gain coefficient 0.2000 at tt; the auto-zero and transfer switches are 2.6 kΩ and 2.1 kΩ at mid-rail at tt, 3.9 kΩ and 3.1 kΩ at ss; the comparator takes 11.4 uA at tt and 12.6 ns at tt, 21.2 ns at ss to resolve 2 mV after the opposite state; the supply current at tt and 25 % splits into 70.0 uA of analog blocks and 19.1 uA of logic.
+The configurations of the drawn blocks each ended in SIGNOFF PASS in that run: pledith_amplifier (integrator_dc_gain 70.2, 76.2 and 63.4 dB at tt, ss and ff), pledith_comparator (threshold_shift 4.39, 3.26 and 5.67 mV) and pledith_switched_caps (density_quarter_scale within 0.0039 at every corner, and the planted layout fault caught by LVS).
+
+Other figures on the extracted core, from single runs (`signoff sim signoff/pledith.toml BENCH --corner CORNER --samples 0`): on commit e127c7c, whose switched capacitors are those of 71a75a8, the integrator's fitted pole α is 0.991 at tt, 0.987 at ss and 0.991 at ff (0.99945 at tt on the schematic), because about 0.6 fF of wiring from OUT to each of X and F is reset every clock; on commit b91b132 the auto-zero and transfer switches are 2.9 kΩ and 1.5 kΩ at tt and 4.6 kΩ and 2.4 kΩ at ss at mid-rail; on commit 45879eb, whose comparator is that of 71a75a8, the comparator takes 14.8 µA at tt and resolves 2 mV after the opposite state in 14.1 ns at tt, 26.1 ns at ss and 9.8 ns at ff.
 
 ## Tools
 

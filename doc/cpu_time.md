@@ -2,6 +2,10 @@
 
 CI runs `signoff run` on each configuration in signoff/, which simulates every bench at every corner, point and mismatch sample that a row asks for. It must finish within 30 minutes on this 8-core machine and within 200 CPU minutes, so that a 2-core machine still lands it within CI's 120 minutes. Until the drawn core, the model bench and the last faults are added, the budget is 20 minutes and 130 CPU minutes.
 
+## CI with the drawn core
+
+The CI run of commit 71a75a8 (`.ci/run` on a clean clone beside the locked files) drew the core, ran signoff/pledith.toml on the extracted amplifier, switched capacitors and comparator, and ran the three drawn blocks' own configurations beside it. It took 1720 s of wall time and 182.3 CPU minutes of its children, against the 25 minutes and 160 CPU minutes of this stage. The drawn blocks' configurations took little of it: pledith_amplifier and pledith_comparator finished in under a minute each, and pledith_switched_caps spent 557 s in its three modulator points. The spec group of signoff/pledith.toml took 1703 s of wall time, about 430 s more than before the core was drawn; how much of that comes from the extracted netlists, from the configurations running beside it and from the slower decisions of the extracted comparator was not measured. The tables below are those of the schematic, before the core was drawn.
+
 ## One run of each bench
 
 User time of `signoff sim signoff/pledith.toml BENCH --corner CORNER --samples 0 --out DIR`, from /usr/bin/time or the shell's `time`, on commit 7e83d5a. At most five other single-threaded runs shared the 8 cores at the same time. The modulator points are at a quarter of full scale (`--at fraction=0.25`).

@@ -29,3 +29,7 @@ Each attempt has a file of its own in this folder, with its change, its figures 
 The comparator of commit 7eb95a5 is kept, since each attempt lost the clocked step at ss_1v08_m20c or the kickback limit. clocked_threshold_step is met at every corner, and clocked_memory is met at tt_1v20_27c and ff_1v32_85c and missed at ss_1v08_m20c with 3.15 in the run of commit 7eb95a5. On commit 7e83d5a, whose comparator is the same, the CI run and a single run both gave 2.86 there (memory error 7.68 mV over a clocked step of 2.69 mV); the row stands in signoff/pending with these three attempts as its records.
 
 The row is out of reach at ss_1v08_m20c for any change of the comparator alone. A comparator that compared F exactly at P1 falling would still see F 2.2 mV lower after a 0 than after a 1, relative to the state at the end of phase 2, because the integrator's X has not settled when phase 2 ends. With the clocked step of 2.7 mV that corner has, that alone gives a ratio of about 0.8. The memory error falls below half the step only if the integrator settles X to within a few tenths of a millivolt by the end of phase 2 at ss_1v08_m20c, and if the ringing of F after P1 rises ends earlier. Both belong to the amplifier and its switches.
+
+## On the drawn core
+
+In the CI run of commit 71a75a8, with the amplifier, the switched capacitors and the reworked comparator extracted, clocked_memory is 0.22 at tt_1v20_27c, 0.34 at ss_1v08_m20c and 0.03 at ff_1v32_85c, so it is met and has left the pending list, and its out-of-reach record is dropped. The same run misses clocked_threshold_step at ss_1v08_m20c with 7.80 mV, above the 6.5 mV limit, while the comparator's DC step there is 3.26 mV; that row is pending.
