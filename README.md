@@ -61,7 +61,7 @@ Each cell has zero errors in the kit's KLayout DRC deck and matches its schemati
 
 ## Results
 
-The extracted figures are those of the CI run of commit 71a75a8 on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). The CI run of commit f2d481e, which changed only the comparator's planted fault and the lists, is the run that signs this state off. Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md; the crossings of the specified ranges, run on the schematic outside CI, are in doc/crossings.md.
+The extracted figures are those of the CI run of commit 71a75a8 on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). The CI run of commit f2d481e, which changed only the comparator's planted fault and the lists, gave the same values file, SIGNOFF OPEN for signoff/pledith.toml and SIGNOFF PASS for the three drawn blocks, and exit 0 after 1719 s. Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md; the crossings of the specified ranges, run on the schematic outside CI, are in doc/crossings.md.
 
 | Row | Limit | Schematic, worst (c79b67d) | Extracted, worst (71a75a8) | Status |
 |---|---|---|---|---|

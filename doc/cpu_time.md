@@ -4,7 +4,7 @@ CI runs `signoff run` on each configuration in signoff/, which simulates every b
 
 ## CI with the drawn core
 
-The CI run of commit 71a75a8 (`.ci/run` on a clean clone beside the locked files) drew the core, ran signoff/pledith.toml on the extracted amplifier, switched capacitors and comparator, and ran the three drawn blocks' own configurations beside it. It took 1720 s of wall time and 182.3 CPU minutes of its children, against the 25 minutes and 160 CPU minutes of this stage. The drawn blocks' configurations took little of it: pledith_amplifier and pledith_comparator finished in under a minute each, and pledith_switched_caps spent 557 s in its three modulator points. The spec group of signoff/pledith.toml took 1703 s of wall time, about 430 s more than before the core was drawn; how much of that comes from the extracted netlists, from the configurations running beside it and from the slower decisions of the extracted comparator was not measured. The tables below are those of the schematic, before the core was drawn.
+The CI run of commit 71a75a8 (`.ci/run` on a clean clone beside the locked files) drew the core, ran signoff/pledith.toml on the extracted amplifier, switched capacitors and comparator, and ran the three drawn blocks' own configurations beside it. It took 1720 s of wall time and 182.3 CPU minutes of its children (the run of commit f2d481e, with the reworked comparator fault, 1719 s and 181.3), against the 25 minutes and 160 CPU minutes of this stage. The drawn blocks' configurations took little of it: pledith_amplifier and pledith_comparator finished in under a minute each, and pledith_switched_caps spent 557 s in its three modulator points. The spec group of signoff/pledith.toml took 1703 s of wall time, about 430 s more than before the core was drawn; how much of that comes from the extracted netlists, from the configurations running beside it and from the slower decisions of the extracted comparator was not measured. The tables below are those of the schematic, before the core was drawn.
 
 ## One run of each bench
 
