@@ -667,7 +667,7 @@ block_end {IN OUT VDD VSS}
 block_begin pledith_switched_caps
 # Wiring from OUT to X is reset with the auto-zero switch every phase 1 and takes its share of
 # the state each phase 2, so it leaks the integrator like a lower pole. X keeps its distance.
-# Every femtofarad on a boosted gate or boost node is charge shared with its 47 fF bootstrap
+# Every femtofarad on a boosted gate or boost node is charge shared with its bootstrap
 # capacitor, which costs the switch its overdrive at ss_1v08_m20c, so those keep theirs too, and
 # so does F, which floats in phase 1 while the transfer switch's base falls.
 set block(quiet) {X F plate autozero_gate transfer_gate autozero_boost transfer_boost OUT}
