@@ -53,11 +53,14 @@ test: setup control layout
 modulator: control
 	signoff sim signoff/pledith.toml modulator --corner tt_1v20_27c --at fraction=$(FRACTION)
 
-# the shortest bench of each block at the crossings of the specified ranges, outside CI;
-# results are recorded in doc/crossings.md
-CROSSINGS ?= ss_1v08_85c,ff_1v08_85c,ss_1v08_m20c_bcs,ff_1v32_85c_wcs
-crossings: control
-	signoff sim -j 2 benches/crossings.toml amplifier comparator comparator_clocked switches --corner $(CROSSINGS) --samples 0 --out build/crossings
+# the shortest bench of each block at the crossings of the specified ranges, outside CI, on the
+# drawn core: the amplifier at the configuration's corners and its grid of supply and
+# temperature, the other blocks at the crossing corners; results are recorded in doc/crossings.md
+CROSSINGS ?= ss_1v08_85c,ff_1v08_85c,ss_1v08_m20c_bcs,ff_1v32_m20c,ff_1v32_85c_wcs
+JOBS ?= 2
+crossings: control layout
+	signoff sim -j $(JOBS) benches/crossings.toml amplifier --samples 0 --out build/crossings/amplifier
+	signoff sim -j $(JOBS) benches/crossings.toml comparator comparator_clocked switches --corner $(CROSSINGS) --samples 0 --out build/crossings/blocks
 
 clean:
 	rm -rf build

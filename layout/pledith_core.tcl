@@ -639,16 +639,14 @@ proc block_end {ports} {
 
 # amplifier
 block_begin pledith_amplifier
-# the 16 kohm miller zero, 32 um of rppd in four segments
-row r VSS {xrz 0.5 8 4 first comp}
 row n VSS {
     {xm1n sg13_lv_nmos 0.48 0.5 1 pmirror IN VSS}
     {xmnc sg13_lv_nmos 1.52 0.25 1 nmirror nmirror ndiode}
     {xmno sg13_lv_nmos 1.49 0.35 1 first nmirror nout}
     {xmnd sg13_lv_nmos 0.53 0.35 1 ndiode nmirror VSS}
     {xmnm sg13_lv_nmos 0.37 0.35 1 nout nmirror VSS}
-    {xm2n sg13_lv_nmos 1.22 0.35 1 outn first VSS}
-    {xm2nt sg13_lv_nmos 3.66 0.2 2 OUT first outn}
+    {xm2n sg13_lv_nmos 1.83 0.35 1 outn first VSS}
+    {xm2nt sg13_lv_nmos 5.49 0.2 3 OUT first outn}
 }
 row p VDD {
     {xm1p sg13_lv_pmos 0.95 0.5 1 nmirror IN VDD}
@@ -656,11 +654,14 @@ row p VDD {
     {xmpo sg13_lv_pmos 0.74 0.35 1 first pmirror pout}
     {xmpd sg13_lv_pmos 0.76 0.35 1 pdiode pmirror VDD}
     {xmpm sg13_lv_pmos 0.27 0.35 1 pout pmirror VDD}
-    {xm2p sg13_lv_pmos 4 0.35 2 outp first VDD}
-    {xm2pt sg13_lv_pmos 12 0.2 4 OUT first outp}
+    {xm2p sg13_lv_pmos 6 0.35 3 outp first VDD}
+    {xm2pt sg13_lv_pmos 18 0.2 6 OUT first outp}
 }
+# the 14.6 kohm miller zero, 28 um of rppd in four segments, in the top row under the capacitor,
+# which keeps comp short
+row r VSS {xrz 0.5 7 4 first comp}
 place_rows
-capacitor xcc 6 5.2 OUT comp
+capacitor xcc 6 5.3 OUT comp
 block_end {IN OUT VDD VSS}
 
 # switched capacitors

@@ -24,18 +24,20 @@ xmno first nmirror nout VSS sg13_lv_nmos w=1.49u l=0.35u ng=1 as=0.5066p ad=0.50
 * output inverter
 * Each side is a self-cascode (a top device three times wider on the same gate), which holds the
 * gain of this stage at the ends of the output range at ff, where a plain inverter nears triode.
-* The widths set the current that puts the second pole above twice the crossover.
-xm2n outn first VSS VSS sg13_lv_nmos w=1.22u l=0.35u ng=1 as=0.4148p ad=0.4148p ps=3.12u pd=3.12u
-xm2nt OUT first outn VSS sg13_lv_nmos w=3.66u l=0.2u ng=2 as=1.244p ad=0.6954p ps=8.68u pd=4.42u
-xm2p outp first VDD VDD sg13_lv_pmos w=4u l=0.35u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm2pt OUT first outp VDD sg13_lv_pmos w=12u l=0.2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+* The widths set the current, about 35 uA at tt, that holds the second pole and the Miller zero's
+* 1/gm term steady enough for 45 deg in both loops from ss with best-case passives at 1.08 V to
+* ff at 1.32 V and -20 C, where the first stage's crossover is four times higher.
+xm2n outn first VSS VSS sg13_lv_nmos w=1.83u l=0.35u ng=1 as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
+xm2nt OUT first outn VSS sg13_lv_nmos w=5.49u l=0.2u ng=3 as=1.3176p ad=1.3176p ps=8.76u pd=8.76u
+xm2p outp first VDD VDD sg13_lv_pmos w=6u l=0.35u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+xm2pt OUT first outp VDD sg13_lv_pmos w=18u l=0.2u ng=6 as=4.32p ad=3.42p ps=28.24u pd=20.28u
 
 * miller compensation
-* The 16 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero sits
-* in the left half-plane and adds phase near the crossover. The capacitor and resistor are set on
-* the extracted amplifier and switches, whose wiring on OUT and the mirror nodes took about 14 deg
-* of margin from the values that suited the schematic's wire loads (4.6 um and 20 kohm).
-xrz first comp VSS rppd w=0.5u l=32u b=0
-xcc OUT comp cap_cmim w=5.2u l=5.2u
+* The 14.6 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero
+* sits in the left half-plane, and it is low enough that at ff, 1.32 V, -20 C the zero stays
+* above the crossover instead of lifting it into the switch and wiring poles. 43 fF sets the
+* transfer loop's time constant near 2.5 ns at ss_1v08_m20c.
+xrz first comp VSS rppd w=0.5u l=28u b=0
+xcc OUT comp cap_cmim w=5.3u l=5.3u
 
 .ends pledith_amplifier
