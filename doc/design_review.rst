@@ -5,8 +5,8 @@ The plan was reviewed before any circuit work, by reading and hand calculation a
 specification. Each finding below was shown with a failing case, and the plan carries its fix.
 A second reading of the plan and the specification added the cases R1 to R5, which were taken
 along with the first transistor build. Cases B1 to B5 come from a reading of the first transistor
-build's netlists, benches, logs and CI run, and were taken with the corners. Cases D1 to D6 are
-the plan's cases on the drawn core and those the first extracted runs showed. The last column says
+build's netlists, benches, logs and CI run, and were taken with the corners. Cases D1 to D7 are
+the plan's cases on the drawn core and those the extracted runs showed. The last column says
 whether a test or run covers the case now, or what it waits for. A case that waits is listed in ``signoff/pending``.
 
 .. list-table::
@@ -272,8 +272,8 @@ whether a test or run covers the case now, or what it waits for. A case that wai
      - Wiring on OUT and on the amplifier's inner nodes takes about 14 deg of phase margin from the
        values set on the schematic's wire loads.
      - serious
-     - Miller capacitor 5.2 µm and zero resistor 16 kohm, set on the extracted amplifier and
-       switches (design failure note 'Amplifier phase margin on the extracted core').
+     - Miller capacitor and zero resistor set on the extracted amplifier and switches (design
+       failure note 'Amplifier phase margin on the extracted core'), since changed under D7.
      - amplifier_phase_margin on the extracted core.
      - covered
    * - D6
@@ -284,5 +284,11 @@ whether a test or run covers the case now, or what it waits for. A case that wai
      - Four recorded attempts (doc/attempts/offset_extracted): quiet nets, the switches of X, F
        and the plate facing the array, and the transfer switch's width as the balance.
      - residual_offset and offset_every_corner on the extracted core.
-     - open: 90 samples from -4.16 mV to +1.95 mV at tt_1v20_27c, and -12.34 mV at ss_1v08_m20c
-       (CI run of commit 71a75a8); listed
+     - open: 90 samples from -5.29 mV to +0.40 mV at tt_1v20_27c, and -7.39 mV at ss_1v08_m20c
+       (CI run of commit 47aef8c); listed
+   * - D7
+     - The compensation held 45 deg at the three corners only: 36 deg at ff, 1.32 V, -20 C.
+     - serious
+     - Output inverter 1.5 times wider, zero resistor 14.6 kohm, Miller capacitor 5.3 µm.
+     - amplifier_phase_margin_crossings, `make crossings`.
+     - covered, outside CI

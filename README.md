@@ -53,36 +53,36 @@ Devices stand in rows, with a substrate or well tap at each end. Every source, d
 
 | Cell | Area (µm²) | Matching |
 |---|---|---|
-| pledith_amplifier | 894 | the mirror pairs side by side in the same orientation (xmpc with xmpo, xmpd with xmpm, xmnc with xmno, xmnd with xmnm) |
+| pledith_amplifier | 956 | the mirror pairs side by side in the same orientation (xmpc with xmpo, xmpd with xmpm, xmnc with xmno, xmnd with xmnm) |
 | pledith_comparator | 5266 | the four units of each first-stage device interdigitated with the two dither leg units, P L P P L P in the p row and the same in the n row, in one orientation |
 | pledith_switched_caps | 3360 | Cs in the middle of a 3 × 3 array with the five Ci units on its four sides and one corner, three inner dummies and a ring of 16 dummy units, all dummies with both plates on VSS |
 
-Each cell has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS (Magic's extraction and netgen, run by `signoff`); the areas are those of the CI run of commit 71a75a8. The core takes about 9,500 µm², against the plan's aim of 40 µm × 40 µm; the comparator's rows and the switched capacitors' capacitor array and spacing of quiet nets take most of it. A drawn block has no estimated wire loads in its schematic, and every bench of signoff/pledith.toml simulates the three drawn blocks as extracted (capacitance only). Each has its own configuration of kind analog (signoff/pledith_amplifier.toml, signoff/pledith_comparator.toml and signoff/pledith_switched_caps.toml) with its locked row. The planted layout fault, tests/faults/layout_array_pads_swapped.patch, hands out the capacitor array's F and plate pads under each other's names, and LVS of the switched capacitors fails with it.
+Each cell has zero errors in the kit's KLayout DRC deck and matches its schematic in LVS (Magic's extraction and netgen, run by `signoff`); the areas are those of the CI run of commit 47aef8c. The core takes about 9,580 µm², against the plan's aim of 40 µm × 40 µm; the comparator's rows and the switched capacitors' capacitor array and spacing of quiet nets take most of it. A drawn block has no estimated wire loads in its schematic, and every bench of signoff/pledith.toml simulates the three drawn blocks as extracted (capacitance only). Each has its own configuration of kind analog (signoff/pledith_amplifier.toml, signoff/pledith_comparator.toml and signoff/pledith_switched_caps.toml) with its locked row. The planted layout fault, tests/faults/layout_array_pads_swapped.patch, hands out the capacitor array's F and plate pads under each other's names, and LVS of the switched capacitors fails with it.
 
 ## Results
 
-The extracted figures are those of the CI run of commit 71a75a8 on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). The CI run of commit f2d481e, which changed only the comparator's planted fault and the lists, gave the same values file, SIGNOFF OPEN for signoff/pledith.toml and SIGNOFF PASS for the three drawn blocks, and exit 0 after 1719 s. Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md; the crossings of the specified ranges, run on the schematic outside CI, are in doc/crossings.md.
+The extracted figures are those of the CI run of commit 47aef8c on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME; SIGNOFF OPEN for signoff/pledith.toml, SIGNOFF PASS for the three drawn blocks, exit 0 after 1784 s), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, the amplifier's output inverter, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md. The crossings of the specified ranges, run on the extracted core outside CI by `make crossings` on commit 47aef8c, are in doc/crossings.md: the amplifier holds at least 46.2° in both loops at every pair of supply and temperature with tt, ss and ff transistors and both passive corners.
 
-| Row | Limit | Schematic, worst (c79b67d) | Extracted, worst (71a75a8) | Status |
+| Row | Limit | Schematic, worst (c79b67d) | Extracted, worst (47aef8c) | Status |
 |---|---|---|---|---|
 | density_transfer | -0.02 to 0.02 | -0.0023 | +0.0055 (10, 50, 90 %: +0.0055, 0, -0.0055) at tt | met |
 | density_quarter_scale | -0.02 to 0.02 | -0.0039 at ss | +0.0039 at ff (tt 0, ss 0) | met |
 | startup | at most 32 clocks | 0 clocks | 0 clocks at tt, ss and ff | met |
-| supply_current | at most 150 uA | 89.1 uA | 95.3 uA at tt, 50 % | met |
-| integrator_dc_gain | at least 60 dB | 63.4 dB at ff | 63.4 dB at ff (tt 70.2, ss 76.2) | met |
-| amplifier_phase_margin | at least 45 deg | 54.3 deg at ff | 49.8 deg at ss (tt 50.6, ff 50.5) | met |
+| supply_current | at most 150 uA | 89.1 uA | 106.9 uA at tt, 50 % | met |
+| integrator_dc_gain | at least 60 dB | 63.4 dB at ff | 63.3 dB at ff (tt 70.0, ss 75.9) | met |
+| amplifier_phase_margin | at least 45 deg | 54.3 deg at ff | 55.8 deg at ss (tt 56.8, ff 57.7); 46.2 deg at the crossings | met |
 | threshold_shift | 2.5 to 6.5 mV | 3.22 mV at ss | 3.26 mV at ss (tt 4.39, ff 5.67) | met |
-| residual_offset | -2.5 to 2.5 mV over 30 samples at three inputs | -2.04 mV | -4.16 mV (90 values from -4.16 to +1.95, mean -1.44, sigma 1.15, 16 outside) at tt | missed, pending, four recorded attempts |
-| offset_every_corner (project) | -2.5 to 2.5 mV | +1.96 mV at ff | -12.34 mV at ss, 90 % (tt -2.15 to -0.57, ff +0.78 to +3.44) | missed, pending, four recorded attempts |
-| test_mode_offset (project, stretch) | -8.4 to 8.4 mV | +1.89 mV at ff | -5.31 mV at ss (tt -0.79, ff +1.66) | met |
+| residual_offset | -2.5 to 2.5 mV over 30 samples at three inputs | -2.04 mV | -5.29 mV (90 values from -5.29 to +0.40, mean -2.02, sigma 1.14, 25 outside) at tt | missed, pending, four recorded attempts |
+| offset_every_corner (project) | -2.5 to 2.5 mV | +1.96 mV at ff | -7.39 mV at ss, 90 % (ss -7.39 to -2.21, tt -2.64 to -1.25, ff -0.05 to +2.48) | missed, pending, four recorded attempts |
+| test_mode_offset (project, stretch) | -8.4 to 8.4 mV | +1.89 mV at ff | -4.77 mV at ss (tt -1.58, ff +0.85) | met |
 | threshold_shift_mismatch (project) | 2.5 to 6.5 mV over 20 samples | 6.24 mV at ff | 6.40 mV at ff (60 values from 2.80 to 6.40) | met |
 | comparator_kickback (project) | at most 0.1 mV | 0.067 mV at ff | 0.073 mV (tt 0.073, ss 0.072, ff 0.073) | met |
-| clocked_threshold_step (project) | 2.5 to 6.5 mV | 2.69 mV at ss | 7.80 mV at ss (tt 5.45, ff 5.81) | missed, pending |
-| clocked_memory (project) | at most 0.5 | 2.86 at ss | 0.34 at ss (tt 0.22, ff 0.03) | met |
+| clocked_threshold_step (project) | 2.5 to 6.5 mV | 2.69 mV at ss | 7.60 mV at ss (tt 5.36, ff 5.94) | missed, pending |
+| clocked_memory (project) | at most 0.5 | 2.86 at ss | 0.46 at ss (tt 0.25, ff 0.05) | met |
 | sndr, idle_tone_prominence, idle_tone_reduction, model_agreement | see the limits | none | none | not built, pending |
 | logic_bench, logic_reset, flow_routing, flow_setup_slack, flow_hold_slack | see the limits | none | none | not built, pending |
 
-The configurations of the drawn blocks each ended in SIGNOFF PASS in that run: pledith_amplifier (integrator_dc_gain 70.2, 76.2 and 63.4 dB at tt, ss and ff), pledith_comparator (threshold_shift 4.39, 3.26 and 5.67 mV) and pledith_switched_caps (density_quarter_scale within 0.0039 at every corner, and the planted layout fault caught by LVS).
+The configurations of the drawn blocks each ended in SIGNOFF PASS in that run: pledith_amplifier (integrator_dc_gain 70.0, 75.9 and 63.3 dB at tt, ss and ff), pledith_comparator (threshold_shift 4.39, 3.26 and 5.67 mV) and pledith_switched_caps (density_quarter_scale within 0.0039 at every corner, and the planted layout fault caught by LVS).
 
 Other figures on the extracted core, from single runs (`signoff sim signoff/pledith.toml BENCH --corner CORNER --samples 0`): on commit e127c7c, whose switched capacitors are those of 71a75a8, the integrator's fitted pole α is 0.991 at tt, 0.987 at ss and 0.991 at ff (0.99945 at tt on the schematic), because about 0.6 fF of wiring from OUT to each of X and F is reset every clock; on commit b91b132 the auto-zero and transfer switches are 2.9 kΩ and 1.5 kΩ at tt and 4.6 kΩ and 2.4 kΩ at ss at mid-rail; on commit 45879eb, whose comparator is that of 71a75a8, the comparator takes 14.8 µA at tt and resolves 2 mV after the opposite state in 14.1 ns at tt, 26.1 ns at ss and 9.8 ns at ff.
 
@@ -111,7 +111,7 @@ make layout        # draws the core into build/layout
 make test          # draws the core and runs the project's tests
 ```
 
-`.ci/run` installs make where it is missing, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. One bench at one corner is run while designing, for example `signoff sim signoff/pledith.toml comparator --corner ss_1v08_m20c`. `make crossings` runs the shortest bench of each block at the crossings of the specified ranges, outside CI (doc/crossings.md).
+`.ci/run` installs make where it is missing, runs `make test`, then `signoff run` on every configuration in signoff/, prints signoff/pending, and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. One bench at one corner is run while designing, for example `signoff sim signoff/pledith.toml comparator --corner ss_1v08_m20c`. `make crossings` runs the shortest bench of each block at the crossings of the specified ranges on the drawn core, and the amplifier over a grid of supply and temperature, outside CI (doc/crossings.md).
 
 ## Layout of the repository
 

@@ -6,6 +6,8 @@ CI runs `signoff run` on each configuration in signoff/, which simulates every b
 
 The CI run of commit 71a75a8 (`.ci/run` on a clean clone beside the locked files) drew the core, ran signoff/pledith.toml on the extracted amplifier, switched capacitors and comparator, and ran the three drawn blocks' own configurations beside it. It took 1720 s of wall time and 182.3 CPU minutes of its children (the run of commit f2d481e, with the reworked comparator fault, 1719 s and 181.3), against the 25 minutes and 160 CPU minutes of this stage. The drawn blocks' configurations took little of it: pledith_amplifier and pledith_comparator finished in under a minute each, and pledith_switched_caps spent 557 s in its three modulator points. The spec group of signoff/pledith.toml took 1703 s of wall time, about 430 s more than before the core was drawn; how much of that comes from the extracted netlists, from the configurations running beside it and from the slower decisions of the extracted comparator was not measured. The tables below are those of the schematic, before the core was drawn.
 
+The CI run of commit 47aef8c, with the amplifier's output inverter 1.5 times wider and its compensation changed for the crossings of supply and temperature, took 1784 s of wall time and 218.7 CPU minutes (user 217.7, system 1.1). The spec group of signoff/pledith.toml took 1757 s. The modification times of its run folders give these sums of each run's wall time, with eight runs sharing the cores: integrator 138.6 minutes over 33 runs (the longest 304 s), modulator 51.9 minutes over 6, comparator 12.0 over 63, comparator_clocked 8.2 over 3, switches 6.9 over 3 and amplifier 0.6 over 3. One integrator run at tt_1v20_27c with one other run beside it took 251 s of user time on commit 47aef8c and 229 s on commit 0066f52, from /usr/bin/time, so the wider inverter costs that bench about a tenth; the rest of the rise from 181.3 CPU minutes was not traced.
+
 ## One run of each bench
 
 User time of `signoff sim signoff/pledith.toml BENCH --corner CORNER --samples 0 --out DIR`, from /usr/bin/time or the shell's `time`, on commit 7e83d5a. At most five other single-threaded runs shared the 8 cores at the same time. The modulator points are at a quarter of full scale (`--at fraction=0.25`).

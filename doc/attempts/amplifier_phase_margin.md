@@ -47,3 +47,48 @@ No change to the amplifier. The switches changed around it: the bootstrap driver
 | ff_1v32_85c_wcs | 54.40 | 65.61 | 0.57 | 7.0, 8.3 | 63.38 |
 
 The three corners come from `signoff sim signoff/pledith.toml amplifier --corner CORNER --samples 0`, the crossings from `signoff sim -j 2 benches/crossings.toml amplifier switches --corner ss_1v08_85c,ff_1v08_85c,ss_1v08_m20c_bcs,ff_1v32_85c_wcs --samples 0`. The least margin is at ss with best-case passives, where the smaller Miller capacitor moves the crossover up. Each amplifier run takes about 5 CPU seconds.
+
+## At every crossing, on the extracted core
+
+benches/crossings.toml holds the row amplifier_phase_margin_crossings: at least 45° in both loops at supply 1.08, 1.2 and 1.32 V and temperature −20, 27 and 85 °C, with typical transistors and passives, and with slow and fast transistors each with best-case and worst-case passives. Each run below is `signoff sim -j N benches/crossings.toml amplifier --samples 0` (N = 4 before the change, 8 after) on the amplifier and switched capacitors as drawn and extracted (45 points of that row, plus the eight corners of the configuration for the locked rows). Each cell gives phase 1 / phase 2 in degrees.
+
+### Before the change
+
+Commit 0066f52 with the corner ff_1v32_m20c and the row added to benches/crossings.toml: Miller capacitor 5.2 µm, zero resistor 16 kΩ (32 µm of rppd), output inverter of 1.22 and 3.66 µm (n) and 4 and 12 µm (p). 11 of the 90 values are below 45°, the least 36.2° at ff, 1.32 V, −20 °C with worst-case passives (crossover 395 MHz), and 39.5° at ss, 1.08 V, −20 °C with best-case passives. The transfer loop's time constant at ss_1v08_m20c is 2.36 ns, and the amplifier draws 44.8 µA at tt_1v20_27c.
+
+| Transistors, passives | 1.08 V, -20 °C | 1.08 V, 27 °C | 1.08 V, 85 °C | 1.2 V, -20 °C | 1.2 V, 27 °C | 1.2 V, 85 °C | 1.32 V, -20 °C | 1.32 V, 27 °C | 1.32 V, 85 °C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, typical | 46.7 / 56.8 | 47.9 / 58.6 | 49.4 / 60.3 | 48.7 / 60.5 | 50.6 / 62.2 | 52.4 / 63.6 | 45.8 / 60.1 | 49.8 / 63.3 | 53.5 / 65.7 |
+| ss, wcs | 49.8 / 57.4 | 51.0 / 59.6 | 51.7 / 61.5 | 54.7 / 63.8 | 55.2 / 64.9 | 55.9 / 65.9 | 53.9 / 66.0 | 56.0 / 67.7 | 57.8 / 68.7 |
+| ss, bcs | 39.5 / 49.2 | 41.1 / 51.5 | 42.1 / 53.4 | 44.4 / 54.9 | 45.0 / 56.0 | 45.8 / 57.1 | 46.7 / 58.3 | 47.7 / 59.2 | 48.6 / 59.9 |
+| ff, bcs | 42.6 / 54.6 | 44.6 / 56.6 | 46.8 / 58.6 | 43.0 / 56.4 | 46.2 / 59.1 | 49.3 / 61.5 | 39.8 / 55.6 | 45.4 / 59.9 | 50.5 / 63.3 |
+| ff, wcs | 50.2 / 62.3 | 53.0 / 64.9 | 56.0 / 67.3 | 44.7 / 59.6 | 50.5 / 64.9 | 56.3 / 69.4 | 36.2 / 52.2 | 44.7 / 61.0 | 54.2 / 69.2 |
+
+### Trials on copies of the extracted netlist
+
+Device sizes were changed by hand in copies of the run folders' extracted amplifier (the drawn wiring kept as extracted) and ngspice run on the bench deck at eight of the points above (twelve for the last row), among them the least of each pair of transistors and passives. Least margin over those points, transfer time constant at ss_1v08_m20c and amplifier current at tt_1v20_27c:
+
+| Change | Least margin | Where | τ at ss (ns) | Current at tt (µA) |
+|---|---|---|---|---|
+| none | 36.2° | ff, wcs, 1.32 V, −20 °C | 2.36 | 44.8 |
+| Miller capacitor 5.6 µm | 38.2° | ff, wcs, 1.32 V, −20 °C | 2.60 | 44.8 |
+| zero resistor 12.5 kΩ | 36.9° | ss, bcs, 1.08 V, −20 °C | 2.42 | 44.8 |
+| zero resistor 20.8 kΩ | 24.4° | ff, wcs, 1.32 V, −20 °C | 2.29 | 44.8 |
+| 6.0 µm and 14.6 kΩ | 48.3° | ss, bcs, 1.08 V, −20 °C | 2.91 | 44.8 |
+| output inverter 1.6 times wider | 39.6° | ff, wcs, 1.32 V, −20 °C | 2.37 | 59.0 |
+| 1.6 times wider, 5.2 µm and 14.6 kΩ | 46.7° | ss, bcs, 1.08 V, −20 °C | 2.41 | 59.0 |
+| 1.5 times wider, 5.3 µm and 14.6 kΩ | 46.6° | ff, wcs, 1.32 V, −20 °C | 2.46 | 56.6 |
+
+A larger zero resistor helps ss, where 1/gm of the output inverter is large, and costs ff, where the zero falls below the crossover and lifts it towards the switch and wiring poles; a smaller one does the reverse. The Miller capacitor alone helps both at the price of settling at ss. A wider output inverter raises the second pole and shrinks the 1/gm term of the zero at every corner, so the zero resistor can be lowered for ff without losing ss. With the drawn wiring removed from the copies, the amplifier's mirror nodes took about 7° at both ends and its first-stage output and the compensation node about 8° at ff.
+
+### Attempt 4 (kept)
+
+Output inverter 1.5 times wider (1.83 and 5.49 µm n, 6 and 18 µm p, the same finger widths), Miller capacitor 5.3 µm (43 fF), zero resistor 14.6 kΩ (28 µm of rppd), in the schematic and the layout, and the resistor row moved to the top of the amplifier under the capacitor, which shortens the compensation node (its wiring fell from 5.1 to 3.3 fF). Every one of the 90 values holds, the least 46.2° at ss, 1.08 V, −20 °C with best-case passives and 48.8° at ff, 1.32 V, −20 °C with worst-case passives. integrator_dc_gain is at least 62.8 dB at all eight corners. The transfer loop's time constant at ss_1v08_m20c is 2.51 ns (2.36 before), and the amplifier draws 56.6 µA at tt_1v20_27c, against the plan's 45 µA. The run took 64 s of wall time and 7.5 CPU minutes.
+
+| Transistors, passives | 1.08 V, -20 °C | 1.08 V, 27 °C | 1.08 V, 85 °C | 1.2 V, -20 °C | 1.2 V, 27 °C | 1.2 V, 85 °C | 1.32 V, -20 °C | 1.32 V, 27 °C | 1.32 V, 85 °C |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, typical | 52.3 / 63.2 | 53.6 / 64.7 | 55.2 / 66.2 | 55.2 / 67.2 | 56.8 / 68.4 | 58.4 / 69.4 | 54.8 / 69.0 | 57.8 / 70.8 | 60.4 / 71.9 |
+| ss, wcs | 55.8 / 64.0 | 56.6 / 65.7 | 57.3 / 67.2 | 60.3 / 69.7 | 60.7 / 70.5 | 61.3 / 71.2 | 61.3 / 73.2 | 62.8 / 73.9 | 63.9 / 74.2 |
+| ss, bcs | 46.2 / 56.6 | 47.5 / 58.5 | 48.5 / 60.0 | 50.3 / 61.5 | 51.0 / 62.5 | 51.9 / 63.4 | 52.8 / 64.9 | 53.8 / 65.5 | 54.7 / 66.0 |
+| ff, bcs | 48.6 / 61.3 | 50.6 / 63.0 | 52.8 / 64.7 | 50.5 / 64.2 | 53.1 / 66.0 | 55.6 / 67.5 | 49.9 / 65.4 | 54.1 / 68.1 | 57.7 / 69.8 |
+| ff, wcs | 57.2 / 69.4 | 59.6 / 71.2 | 61.9 / 72.8 | 54.9 / 70.4 | 59.6 / 73.5 | 63.8 / 75.6 | 48.8 / 66.9 | 56.7 / 73.4 | 64.0 / 77.5 |
