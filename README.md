@@ -61,7 +61,7 @@ Each cell has zero errors in the kit's KLayout DRC deck and matches its schemati
 
 ## Results
 
-The extracted figures are those of the CI run of commit 47aef8c on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME; SIGNOFF OPEN for signoff/pledith.toml, SIGNOFF PASS for the three drawn blocks, exit 0 after 1784 s), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, the amplifier's output inverter, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md. The crossings of the specified ranges, run on the extracted core outside CI by `make crossings` on commit 47aef8c, are in doc/crossings.md: the amplifier holds at least 46.2° in both loops at every pair of supply and temperature with tt, ss and ff transistors and both passive corners.
+The extracted figures are those of the CI run of commit 47aef8c on 2026-12-24 (`.ci/run` on a clean clone beside the locked files, with an empty HOME; SIGNOFF OPEN for signoff/pledith.toml, SIGNOFF PASS for the three drawn blocks, exit 0 after 1784 s), read from build/signoff/pledith/spec/values.csv of that run, in which every bench of signoff/pledith.toml simulated the amplifier, the switched capacitors and the comparator as extracted (capacitance only) and the flip-flop, phase generator and input select on their schematics; that file's netlist column reads 'schematic' for these rows, while each run's cells.spice holds the three blocks 'extracted by Magic'. The schematic figures are those of the CI run of commit c79b67d, before the core was drawn; the sizes changed since then where the extracted core needed it (bootstrap capacitors, transfer switch, the amplifier's output inverter, Miller capacitor and zero resistor, and the comparator's load rail feeds, now fed from local diodes of their own; see doc/failures/). Rows not met or not built stand in signoff/pending with their reasons. The CPU time of each bench and of CI is in doc/cpu_time.md. The crossings of the specified ranges, run on the extracted core outside CI by `make crossings` on commit 47aef8c, are in doc/crossings.md.
 
 | Row | Limit | Schematic, worst (c79b67d) | Extracted, worst (47aef8c) | Status |
 |---|---|---|---|---|
