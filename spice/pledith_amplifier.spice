@@ -24,9 +24,10 @@ xmno first nmirror nout VSS sg13_lv_nmos w=1.49u l=0.35u ng=1 as=0.5066p ad=0.50
 * output inverter
 * Each side is a self-cascode (a top device three times wider on the same gate), which holds the
 * gain of this stage at the ends of the output range at ff, where a plain inverter nears triode.
-* The widths set the current, about 35 uA at tt, that holds the second pole and the Miller zero's
-* 1/gm term steady enough for 45 deg in both loops from ss with best-case passives at 1.08 V to
-* ff at 1.32 V and -20 C, where the first stage's crossover is four times higher.
+* The widths set the current, 34 uA of the amplifier's 57 uA at tt. A wider inverter raises the
+* second pole and shrinks the 1/gm term of the Miller zero at every corner; these widths, with
+* the resistor and capacitor below, hold 45 deg in both loops from ss with best-case passives at
+* 1.08 V to ff at 1.32 V and -20 C, where the auto-zero loop's crossover is four times higher.
 xm2n outn first VSS VSS sg13_lv_nmos w=1.83u l=0.35u ng=1 as=0.6222p ad=0.6222p ps=4.34u pd=4.34u
 xm2nt OUT first outn VSS sg13_lv_nmos w=5.49u l=0.2u ng=3 as=1.3176p ad=1.3176p ps=8.76u pd=8.76u
 xm2p outp first VDD VDD sg13_lv_pmos w=6u l=0.35u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
@@ -34,9 +35,9 @@ xm2pt OUT first outp VDD sg13_lv_pmos w=18u l=0.2u ng=6 as=4.32p ad=3.42p ps=28.
 
 * miller compensation
 * The 14.6 kohm zero resistor is above 1/gm of the output inverter at every corner, so the zero
-* sits in the left half-plane, and it is low enough that at ff, 1.32 V, -20 C the zero stays
-* above the crossover instead of lifting it into the switch and wiring poles. 43 fF sets the
-* transfer loop's time constant near 2.5 ns at ss_1v08_m20c.
+* sits in the left half-plane. A larger one lifts the crossover at ff, 1.32 V, -20 C into the
+* switch and wiring poles (20.8 kohm left 24 deg there), a smaller one costs ss its margin.
+* 43 fF sets the transfer loop's time constant near 2.5 ns at ss_1v08_m20c.
 xrz first comp VSS rppd w=0.5u l=28u b=0
 xcc OUT comp cap_cmim w=5.3u l=5.3u
 

@@ -70,7 +70,7 @@ The extracted figures are those of the CI run of commit 47aef8c on 2026-12-24 (`
 | startup | at most 32 clocks | 0 clocks | 0 clocks at tt, ss and ff | met |
 | supply_current | at most 150 uA | 89.1 uA | 106.9 uA at tt, 50 % | met |
 | integrator_dc_gain | at least 60 dB | 63.4 dB at ff | 63.3 dB at ff (tt 70.0, ss 75.9) | met |
-| amplifier_phase_margin | at least 45 deg | 54.3 deg at ff | 55.8 deg at ss (tt 56.8, ff 57.7); 46.2 deg at the crossings | met |
+| amplifier_phase_margin | at least 45 deg | 54.3 deg at ff | 55.8 deg at ss (tt 56.8, ff 57.7); 46.2 deg at the crossings (`make crossings` on 47aef8c) | met |
 | threshold_shift | 2.5 to 6.5 mV | 3.22 mV at ss | 3.26 mV at ss (tt 4.39, ff 5.67) | met |
 | residual_offset | -2.5 to 2.5 mV over 30 samples at three inputs | -2.04 mV | -5.29 mV (90 values from -5.29 to +0.40, mean -2.02, sigma 1.14, 25 outside) at tt | missed, pending, four recorded attempts |
 | offset_every_corner (project) | -2.5 to 2.5 mV | +1.96 mV at ff | -7.39 mV at ss, 90 % (ss -7.39 to -2.21, tt -2.64 to -1.25, ff -0.05 to +2.48) | missed, pending, four recorded attempts |

@@ -1,12 +1,12 @@
 # CPU time of the benches
 
-CI runs `signoff run` on each configuration in signoff/, which simulates every bench at every corner, point and mismatch sample that a row asks for. It must finish within 30 minutes on this 8-core machine and within 200 CPU minutes, so that a 2-core machine still lands it within CI's 120 minutes. Until the drawn core, the model bench and the last faults are added, the budget is 20 minutes and 130 CPU minutes.
+CI runs `signoff run` on each configuration in signoff/, which simulates every bench at every corner, point and mismatch sample that a row asks for. It must finish within 30 minutes on this 8-core machine and within 200 CPU minutes, so that a 2-core machine still lands it within CI's 120 minutes. Until the model bench and the last faults are added, the budget is 25 minutes and 160 CPU minutes; the CI run of commit 47aef8c below misses both budgets on CPU time, and the item stands in signoff/pending as ci_time.
 
 ## CI with the drawn core
 
 The CI run of commit 71a75a8 (`.ci/run` on a clean clone beside the locked files) drew the core, ran signoff/pledith.toml on the extracted amplifier, switched capacitors and comparator, and ran the three drawn blocks' own configurations beside it. It took 1720 s of wall time and 182.3 CPU minutes of its children (the run of commit f2d481e, with the reworked comparator fault, 1719 s and 181.3), against the 25 minutes and 160 CPU minutes of this stage. The drawn blocks' configurations took little of it: pledith_amplifier and pledith_comparator finished in under a minute each, and pledith_switched_caps spent 557 s in its three modulator points. The spec group of signoff/pledith.toml took 1703 s of wall time, about 430 s more than before the core was drawn; how much of that comes from the extracted netlists, from the configurations running beside it and from the slower decisions of the extracted comparator was not measured. The tables below are those of the schematic, before the core was drawn.
 
-The CI run of commit 47aef8c, with the amplifier's output inverter 1.5 times wider and its compensation changed for the crossings of supply and temperature, took 1784 s of wall time and 218.7 CPU minutes (user 217.7, system 1.1). The spec group of signoff/pledith.toml took 1757 s. The modification times of its run folders give these sums of each run's wall time, with eight runs sharing the cores: integrator 138.6 minutes over 33 runs (the longest 304 s), modulator 51.9 minutes over 6, comparator 12.0 over 63, comparator_clocked 8.2 over 3, switches 6.9 over 3 and amplifier 0.6 over 3. One integrator run at tt_1v20_27c with one other run beside it took 251 s of user time on commit 47aef8c and 229 s on commit 0066f52, from /usr/bin/time, so the wider inverter costs that bench about a tenth; the rest of the rise from 181.3 CPU minutes was not traced.
+The CI run of commit 47aef8c, with the amplifier's output inverter 1.5 times wider and its compensation changed for the crossings of supply and temperature, took 1784 s of wall time and 218.7 CPU minutes (user 217.7, system 1.1). The spec group of signoff/pledith.toml took 1757 s. The modification times of its run folders give these sums of each run's wall time, with eight single-threaded runs sharing the 8 cores, so that each sum stands close to that bench's CPU time under this load (the CPU time of each bench was not measured apart): integrator 138.6 minutes over 33 runs (the longest 304 s), modulator 51.9 minutes over 6, comparator 12.0 over 63, comparator_clocked 8.2 over 3, switches 6.9 over 3 and amplifier 0.6 over 3. One integrator run at tt_1v20_27c with one other run beside it took 251 s of user time on commit 47aef8c and 229 s on commit 0066f52, from /usr/bin/time, so the wider inverter costs that bench about a tenth; the rest of the rise from 181.3 CPU minutes was not traced.
 
 ## One run of each bench
 

@@ -83,12 +83,4 @@ A larger zero resistor helps ss, where 1/gm of the output inverter is large, and
 
 ### Attempt 4 (kept)
 
-Output inverter 1.5 times wider (1.83 and 5.49 µm n, 6 and 18 µm p, the same finger widths), Miller capacitor 5.3 µm (43 fF), zero resistor 14.6 kΩ (28 µm of rppd), in the schematic and the layout, and the resistor row moved to the top of the amplifier under the capacitor, which shortens the compensation node (its wiring fell from 5.1 to 3.3 fF). Every one of the 90 values holds, the least 46.2° at ss, 1.08 V, −20 °C with best-case passives and 48.8° at ff, 1.32 V, −20 °C with worst-case passives. integrator_dc_gain is at least 62.8 dB at all eight corners. The transfer loop's time constant at ss_1v08_m20c is 2.51 ns (2.36 before), and the amplifier draws 56.6 µA at tt_1v20_27c, against the plan's 45 µA. The run took 64 s of wall time and 7.5 CPU minutes.
-
-| Transistors, passives | 1.08 V, -20 °C | 1.08 V, 27 °C | 1.08 V, 85 °C | 1.2 V, -20 °C | 1.2 V, 27 °C | 1.2 V, 85 °C | 1.32 V, -20 °C | 1.32 V, 27 °C | 1.32 V, 85 °C |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, typical | 52.3 / 63.2 | 53.6 / 64.7 | 55.2 / 66.2 | 55.2 / 67.2 | 56.8 / 68.4 | 58.4 / 69.4 | 54.8 / 69.0 | 57.8 / 70.8 | 60.4 / 71.9 |
-| ss, wcs | 55.8 / 64.0 | 56.6 / 65.7 | 57.3 / 67.2 | 60.3 / 69.7 | 60.7 / 70.5 | 61.3 / 71.2 | 61.3 / 73.2 | 62.8 / 73.9 | 63.9 / 74.2 |
-| ss, bcs | 46.2 / 56.6 | 47.5 / 58.5 | 48.5 / 60.0 | 50.3 / 61.5 | 51.0 / 62.5 | 51.9 / 63.4 | 52.8 / 64.9 | 53.8 / 65.5 | 54.7 / 66.0 |
-| ff, bcs | 48.6 / 61.3 | 50.6 / 63.0 | 52.8 / 64.7 | 50.5 / 64.2 | 53.1 / 66.0 | 55.6 / 67.5 | 49.9 / 65.4 | 54.1 / 68.1 | 57.7 / 69.8 |
-| ff, wcs | 57.2 / 69.4 | 59.6 / 71.2 | 61.9 / 72.8 | 54.9 / 70.4 | 59.6 / 73.5 | 63.8 / 75.6 | 48.8 / 66.9 | 56.7 / 73.4 | 64.0 / 77.5 |
+Output inverter 1.5 times wider (1.83 and 5.49 µm n, 6 and 18 µm p, the same finger widths), Miller capacitor 5.3 µm (43 fF), zero resistor 14.6 kΩ (28 µm of rppd), in the schematic and the layout, and the resistor row moved to the top of the amplifier under the capacitor, which shortens the compensation node (its wiring fell from 5.1 to 3.3 fF). Every one of the 90 values holds, the least 46.2° at ss, 1.08 V, −20 °C with best-case passives and 48.8° at ff, 1.32 V, −20 °C with worst-case passives. integrator_dc_gain is at least 62.8 dB at all eight corners. The transfer loop's time constant at ss_1v08_m20c is 2.51 ns (2.36 before), and the amplifier draws 56.6 µA at tt_1v20_27c, against the plan's 45 µA. The run took 64 s of wall time and 7.5 CPU minutes. doc/crossings.md tabulates the same grid from the run of `make crossings` on commit 47aef8c, which gave the same figures.
